@@ -1,0 +1,139 @@
+import math
+
+import klayout.db as db
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "hvi": (75, 20), "hvntm": (125, 20),
+    "poly": (66, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+GRID = 0.005
+
+# rules taken from the kit's PCell source and DRC deck
+SD = 0.36          # source or drain length between gates, one contact column
+END_CAP = 0.2      # poly past the diffusion
+BAR_GAP = 0.25     # gate bar below the diffusion
+BAR = 0.37         # gate bar height, one poly contact with 0.1 of poly around it
+CONTACT = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+VIA_PITCH = 0.32
+STRAP = 0.23       # m1 over one mcon column
+HV_ENCLOSE = 0.18
+HVNTM_ENCLOSE = 0.185
+IMPLANT_ENCLOSE = 0.125
+NWELL_ENCLOSE_HV = 0.34
+NWELL_ENCLOSE_LV = 0.18
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawer:
+    """Boxes in um on named layers of one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch, margin_x, margin_y):
+        """An array of square cuts centred in a box, keeping a margin to its sides."""
+        columns = max(1, int((x2 - x1 - 2 * margin_x - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * margin_y - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+    def column(self, x, y1, y2, base="diff"):
+        """Contacts from diffusion or tap up to m1 along a column centred at x."""
+        half = CONTACT / 2
+        self.cuts("licon", x - half, y1, x + half, y2, CONTACT, LICON_PITCH, 0, 0.06)
+        rows = max(1, int((y2 - y1 - 0.12 - CONTACT) / LICON_PITCH + 1e-6) + 1)
+        span = (rows - 1) * LICON_PITCH + CONTACT
+        low = (y1 + y2) / 2 - span / 2
+        bottom, top = low - 0.1, low + span + 0.1
+        self.box("li", x - half, bottom, x + half, top)
+        self.cuts("mcon", x - half, bottom, x + half, top, CONTACT, MCON_PITCH, 0, 0.06)
+        self.box("m1", x - STRAP / 2, bottom, x + STRAP / 2, top)
+        return bottom, top
+
+    def via(self, x, y, cut="via"):
+        """One m1-m2 (or m2-m3) via centred at (x, y) with its landing pads."""
+        if cut == "via":
+            self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            self.box("m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        elif cut == "via2":
+            self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.box("m2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+            self.box("m3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        elif cut == "via3":
+            self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.box("m3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+            self.box("m4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+class Mos:
+    """A transistor with vertical gates, a gate bar below, and one m1 strap per source or drain column.
+
+    Pins are (net, x, y_top of its m1) in the device's own frame, diffusion from y = 0 to y = w.
+    """
+
+    def __init__(self, name, model, drain, gate, source, body, w, l, nf=1):
+        self.name, self.model = name, model
+        self.drain, self.gate, self.source, self.body = drain, gate, source, body
+        self.w, self.l, self.nf = snap(w / nf), l, nf
+        self.pmos = "pfet" in model
+        self.hv = "g5v0d10v5" in model
+        self.sd = snap(max(SD, 0.72 - l))
+        self.length = snap((nf + 1) * self.sd + nf * self.l)
+        # the gate contact sits left of the diffusion
+        self.left = 0.9
+        self.width = snap(self.left + self.length)
+        self.bottom = -(BAR_GAP + BAR)
+
+    def draw(self, layout, cell):
+        d = Drawer(layout, cell)
+        x0, w, l = self.left, self.w, self.l
+        d.box("diff", x0, 0, x0 + self.length, w)
+        pins = []
+        for j in range(self.nf + 1):
+            x = x0 + self.sd / 2 + j * (l + self.sd)
+            _, top = d.column(x, 0, w)
+            net = self.source if j % 2 == 0 else self.drain
+            pins.append((net, x, top))
+        for i in range(self.nf):
+            gx = x0 + self.sd + i * (l + self.sd)
+            d.box("poly", gx, -BAR_GAP, gx + l, w + END_CAP)
+        # gate bar, contacted at its left end
+        d.box("poly", 0.1, -BAR_GAP - BAR, x0 + self.length - self.sd, -BAR_GAP)
+        d.box("licon", 0.2, -BAR_GAP - BAR + 0.1, 0.37, -BAR_GAP - 0.1)
+        d.box("npc", 0.1, -BAR_GAP - BAR, 0.47, -BAR_GAP)
+        d.box("li", 0.2, -BAR_GAP - BAR + 0.02, 0.37, -BAR_GAP - 0.02)
+        d.box("mcon", 0.2, -BAR_GAP - BAR + 0.1, 0.37, -BAR_GAP - 0.1)
+        gate_x = 0.285
+        d.box("m1", gate_x - STRAP / 2, -BAR_GAP - BAR + 0.04, gate_x + STRAP / 2, w)
+        pins.append((self.gate, gate_x, w))
+        # implants and wells, device by device
+        implant = "psdm" if self.pmos else "nsdm"
+        d.box(implant, x0 - IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, x0 + self.length + IMPLANT_ENCLOSE, w + IMPLANT_ENCLOSE)
+        return pins
+
+
+def device_cell(layout, mos):
+    cell = layout.create_cell(mos.name)
+    pins = mos.draw(layout, cell)
+    return cell, pins
