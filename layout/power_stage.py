@@ -166,7 +166,8 @@ def build(path=OUTPUT):
         side, height = sizes["w"], sizes["l"]
         x_top = free(cursor)
         used.append(x_top)
-        cap_x = snap(x_top + 0.7)
+        # the top plate's island keeps 1.2 um from the bottom plate and 1.34 um from the capacitor
+        cap_x = snap(x_top + 1.65)
         x_bottom = free(cap_x + 0.5)
         used.append(x_bottom)
         d.box("capm", cap_x, cap_y, cap_x + side, cap_y + height)
@@ -180,7 +181,7 @@ def build(path=OUTPUT):
         d.box("m3", x_top - 0.15, y_stack, x_top + 0.15, cap_y + height / 2)
         d.box("m3", x_bottom - 0.15, y_stack, x_bottom + 0.15, cap_y)
         cap_feeds += [(top_net, x_top), (bottom_net, x_bottom)]
-        cursor = max(cap_x + side, x_bottom) + 1.5
+        cursor = max(cap_x + side, x_bottom) + 2.0
     if cursor > lv_start - 4.0:
         raise ValueError("the capacitors run into the low-voltage section")
 
@@ -260,10 +261,10 @@ def build(path=OUTPUT):
     d.box("nsdm", s + 0.9 - IMPLANT_ENCLOSE, -tall_n - IMPLANT_ENCLOSE, e + IMPLANT_ENCLOSE, IMPLANT_ENCLOSE)
     s, e = span("hv_p")
     d.box("psdm", s + 0.9 - IMPLANT_ENCLOSE, y_pmos - IMPLANT_ENCLOSE, e + IMPLANT_ENCLOSE, y_pmos + tall_p + IMPLANT_ENCLOSE)
-    d.box("nwell", s - 1.6, y_pmos - 0.4, e + 0.4, p_tap_y + 0.7)
+    d.box("nwell", s - 1.6, y_pmos - 0.4, rows["hv_p"][1] + 0.4, p_tap_y + 0.7)
     s, e = span("lv_p")
     d.box("psdm", s + 0.9 - IMPLANT_ENCLOSE, y_pmos - IMPLANT_ENCLOSE, e + IMPLANT_ENCLOSE, y_pmos + tall_p + IMPLANT_ENCLOSE)
-    d.box("nwell", s - 1.6, y_pmos - 0.4, e + 0.4, p_tap_y + 0.7)
+    d.box("nwell", s - 1.6, y_pmos - 0.4, rows["lv_p"][1] + 0.4, p_tap_y + 0.7)
     d.box("hvi", mp_p[0] - 0.5, min(mp_p[1], block_ring[1]) - 0.5, block_ring[2] + 0.5, max(mp_p[3], block_ring[3]) + 0.5)
 
     # channel: one m2 track a net, shared by nets whose spans do not overlap
