@@ -2,9 +2,10 @@ SIGNOFF_CONFIG := signoff/receiver_driver.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic sim test unit signoff clean
+.PHONY: all logic layout sim test unit signoff clean
 
 all: logic
 
@@ -15,6 +16,15 @@ build/logic/carousel_cosim.vvp: rtl/carousel.sv benches/logic/carousel_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# the drawn core and its picture
+layout: build/layout/power_stage.gds doc/power_stage_layout.png
+
+build/layout/power_stage.gds: layout/power_stage.py layout/devices.py layout/netlist.py $(wildcard cells/*.spice)
+	$(KLAYOUT_PYTHON) layout/power_stage.py $@
+
+doc/power_stage_layout.png: build/layout/power_stage.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 # the whole channel at one corner
 sim: logic
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
@@ -24,7 +34,7 @@ sim: logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic build/layout/power_stage.gds
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
