@@ -32,4 +32,13 @@ XMON_N2 clear present VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 * gate clamps
 XHOLD_P gate_p present VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ backs up the driver without vdd
 XHOLD_N gate_n clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ backs up the driver without vdd
+
+* mp's gate to its source below the driver's range
+* no transistor conducts below about 1 v of vpwr, so a resistor holds the gate there in either supply order.
+* 254 kohm in five units sets the lag on a 10 us ramp near 0.1 v and costs vpwr / 254 kohm (14 ua at 3.6 v) while mp is on.
+XHOLD_R1 gate_p hold1 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ first of five, in mp's well
+XHOLD_R2 hold1 hold2 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
+XHOLD_R3 hold2 hold3 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
+XHOLD_R4 hold3 hold4 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
+XHOLD_R5 hold4 PVDD PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ last unit, at mp's source
 .ends

@@ -74,6 +74,44 @@ def strip(d, kind, x1, x2, y):
           x2 + IMPLANT_ENCLOSE, y + 0.3 + IMPLANT_ENCLOSE)
 
 
+def hold_resistors(d, resistors, x0, y0, gate_x, bus_low):
+    """res_high_po units standing side by side, chained by m1 at their heads; first net to gate_x, PVDD down to the bus."""
+    heads = {}
+    for k, (name, model, (first, second, body), sizes) in enumerate(resistors):
+        if body != "PVDD":
+            raise ValueError(f"{name}: the hold resistors sit in mp's well, so their body must be PVDD")
+        w, length = sizes["w"], sizes["l"]
+        x = x0 + 1.5 * k
+        top, bottom = (first, second) if k % 2 == 0 else (second, first)
+        d.box("poly", x - w / 2, y0 - 2.1, x + w / 2, y0 + length + 2.1)
+        d.box("polyres", x - w / 2, y0, x + w / 2, y0 + length)
+        for net, edge, sign in ((bottom, y0, -1), (top, y0 + length, 1)):
+            far = edge + sign * 2.02
+            d.box("licon", x - 0.095, edge + sign * 0.02, x + 0.095, far)
+            d.box("li", x - w / 2, edge - sign * 0.06, x + w / 2, edge + sign * 2.1)
+            d.cuts("mcon", x - w / 2, min(edge, far), x + w / 2, max(edge, far), 0.17, 0.36, 0.0, 0.1)
+            d.box("m1", x - 0.125, edge + sign * 0.035, x + 0.125, edge + sign * 2.07)
+            heads.setdefault(net, []).append((x, edge + sign * 1.05))
+    left, right = x0 - 0.175, x0 + 1.5 * (len(resistors) - 1) + 0.175
+    d.box("rpm", left - 0.29, y0 - 2.3, right + 0.29, y0 + max(r[3]["l"] for r in resistors) + 2.3)
+    d.box("psdm", left - 0.11, y0 - 2.21, right + 0.11, y0 + max(r[3]["l"] for r in resistors) + 2.21)
+    d.box("npc", left - 0.095, y0 - 2.195, right + 0.095, y0 + max(r[3]["l"] for r in resistors) + 2.195)
+    for net, places in heads.items():
+        xs = [x for x, _ in places]
+        y = places[0][1]
+        if net == "gate_p":
+            xs.append(gate_x)
+        if len(xs) > 1:
+            d.box("m1", min(xs) - 0.125, y - 0.2, max(xs) + 0.125, y + 0.2)
+        if net == "PVDD":
+            x = places[0][0]
+            d.box("m1", x - 0.125, bus_low + 0.1, x + 0.125, y)
+            d.via(x, bus_low + 0.3)
+    missing = [net for net in ("gate_p", "PVDD") if net not in heads]
+    if missing:
+        raise ValueError(f"the hold resistors reach no {missing}")
+
+
 def build(path=OUTPUT):
     ports, devices = flat()
     out = Layout()
@@ -81,7 +119,8 @@ def build(path=OUTPUT):
 
     outputs = [each for each in devices if each[0].startswith(("xmp", "xmn"))]
     caps = [each for each in devices if each[1].endswith("cap_mim_m3_1")]
-    small = [each for each in devices if each not in outputs and each not in caps]
+    resistors = [each for each in devices if each[1].endswith("res_high_po")]
+    small = [each for each in devices if each not in outputs and each not in caps and each not in resistors]
 
     def mos(device):
         name, model, (drain, gate, source, body), sizes = device
@@ -194,7 +233,9 @@ def build(path=OUTPUT):
     y_out = snap(middle - OUTPUT_FINGER / 2)
     block_left = -4.0
     x_mn_right = block_left - 8.0
-    x_mp_right = x_mn_right - mn.width - 14.0
+    # mp's gate hold resistors sit in its well, right of its gate strap
+    hold_width = 1.5 * len(resistors) + 1.0
+    x_mp_right = x_mn_right - mn.width - 14.0 - hold_width
     mn_pins, _ = out.place(mn, x_mn_right, y_out, mirror_x=True)
     mp_pins, _ = out.place(mp, x_mp_right, y_out, mirror_x=True)
 
@@ -216,7 +257,9 @@ def build(path=OUTPUT):
     d.box("m2", min(out_xs) - 0.2, bus_high - 1.2, max(out_xs) + 0.2, bus_high)
 
     # rings: mp in its own well with an n ring on PVDD and a p ring outside, mn in a p ring with a well ring outside
-    mp_box = (x_mp_right - mp.width - 0.7, bus_low - 0.9, x_mp_right + 0.7, bus_high + 0.9)
+    mp_box = (x_mp_right - mp.width - 0.7, bus_low - 0.9, x_mp_right + 0.7 + hold_width, bus_high + 0.9)
+    gate_p_x = next(p.x for net, p in mp_pins if net == "gate_p")
+    hold_resistors(d, resistors, x_mp_right + 1.6, y_out + 20.0, gate_p_x, bus_low)
     mp_n = out.ring(*mp_box, "n")
     d.box("nwell", mp_n[0] - 0.4, mp_n[1] - 0.4, mp_n[2] + 0.4, mp_n[3] + 0.4)
     mp_p = out.ring(mp_n[0] - 1.4, mp_n[1] - 1.4, mp_n[2] + 1.4, mp_n[3] + 1.4, "p")

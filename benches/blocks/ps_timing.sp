@@ -122,6 +122,9 @@ let x = 1e9 * max(lo_off_a, lo_off_b)
 echo "t_lo_off_ns = $&x"
 let x = 1e9 * max(lo_on_a, lo_on_b)
 echo "t_lo_on_ns = $&x"
+* the handshake waits two clocks for each of these
+let x = 1e9 * max(max(max(hi_off_a, hi_off_b), max(hi_on_a, hi_on_b)), max(max(lo_off_a, lo_off_b), max(lo_on_a, lo_on_b)))
+echo "ready_ns = $&x"
 let x = 1e9 * dt_rise_a
 echo "dt_rise_ns = $&x"
 let x = 1e9 * dt_fall_a
