@@ -1,13 +1,15 @@
 core: dead time of the extracted power stage switched by the carousel, 10% and 90% duty, load current each way
 .param vpwr=3.6 fsel=0
 .param fc={400k*(1+fsel)} tc={1/fc}
-* ten cycles a direction: the load current settles in the first five (L/R = 3 us)
-.param cycles=10 ten=0.5u thalf={ten+cycles*tc} tend={ten+2*cycles*tc}
+* four spans of ten cycles: 10% duty with the load current into and out of OUT, then 90% likewise
+* the current settles in the first five cycles of a span (L/R = 3 us)
+.param cycles=10 ten=2u tspan={cycles*tc}
+.param t1={ten+tspan} t2={ten+2*tspan} t3={ten+3*tspan} tend={ten+4*tspan}
 .param rload=33
-.csparam vpwr={vpwr} tc={tc} ten={ten} thalf={thalf} tend={tend} cycles={cycles} vdd={vdd}
+.csparam ten={ten} t1={t1} t2={t2} t3={t3} tend={tend} tc={tc} cycles={cycles}
 
-* supplies, 0.2 ohm each
-vbat bat 0 {vpwr}
+* supplies, 0.2 ohm each; the power rail ramps with the core already up, so both shifters start reset
+vbat bat 0 pwl(0 0 0.2u 0 1.2u {vpwr})
 rbat_vpwr bat vpwr_pin 0.2
 rbat_pvdd bat pvdd_rail 0.2
 cpvdd pvdd_rail 0 1u
@@ -18,20 +20,23 @@ vcore core 0 {vdd}
 rcore core vdd_pin 0.2
 
 * control: reset released, then enabled
-vrstn rstn_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vrstn rstn_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vfsel fsel_src 0 {vdd*fsel}
 
-* comparator square wave, 10% duty; the control block changes it to 90% for the second run
-vcmp cmp_src 0 pulse(0 {vdd} {ten+0.3*tc} 2n 2n {0.1*tc-2n} {tc})
-rcmp cmp_src cmp_in 1k
+* comparator square wave: a 10% pulse train through a kit xor whose other input inverts it for 90%
+vpulse pulse_src 0 pulse(0 {vdd} {ten+0.3*tc} 2n 2n {0.1*tc-2n} {tc})
+vinvert invert_src 0 pwl(0 0 {t2-0.5*tc} 0 {t2-0.5*tc+2n} {vdd})
+xinvert pulse_src invert_src 0 0 vdd_pin vdd_pin cmp_raw sky130_fd_sc_hd__xor2_1
+rcmp cmp_raw cmp_in 1k
 xbcin cmp_in 0 0 vdd_pin vdd_pin cmp sky130_fd_sc_hd__buf_2
 
-* load: the receiver filter into a held return, first above the output mean, then below it
+* load: the receiver filter into a held return, above and below the output mean in turn
 lfilt out_pin lx 100u
 rfilt lx filt 0.3
 rret filt ret {rload}
-vret ret 0 pwl(0 {0.5*vpwr} {thalf} {0.5*vpwr} {thalf+0.2u} {-0.3*vpwr})
+vret ret 0 pwl(0 0 0.2u 0 1.2u {0.5*vpwr} {t1} {0.5*vpwr} {t1+0.2u} {-0.3*vpwr}
++ {t2} {-0.3*vpwr} {t2+0.2u} {1.3*vpwr} {t3} {1.3*vpwr} {t3+0.2u} {0.5*vpwr})
 
 * carousel in d_cosim, kit buffers on its ports as in the whole-channel harness
 .model carousel_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/carousel_cosim.vvp"] delay=10n
@@ -53,22 +58,12 @@ xcore set_hi rst_hi set_lo rst_lo rdy_hi rdy_lo out_pin pvdd_pin pgnd_pin vpwr_p
 
 .save out_pin pvdd_pin pgnd_pin xcore.gate_p xcore.gate_n i(lfilt) i(vi_pvdd) i(vi_pgnd)
 
-* post prints core.dt_ns twice, the smallest and the largest dead time of every edge in both runs
+* post prints core.dt_ns twice, the smallest and the largest dead time over every edge of the four spans
 .control
 set num_threads=1
 tran 0.5n $&tend 0 10n
-write wave10.raw
+write wave.raw
 rusage time
-let delay = ten + 0.3 * tc
-let width = 0.9 * tc - 2e-9
-let above = 1.3 * vpwr
-let below = 0.5 * vpwr
-let step = thalf + 0.2e-6
-alter @vcmp[pulse] = [ 0 $&vdd $&delay 2e-9 2e-9 $&width $&tc ]
-alter @vret[pwl] = [ 0 $&above $&thalf $&above $&step $&below ]
-tran 0.5n $&tend 0 10n
-write wave90.raw
-rusage time
-echo "run span $&ten $&thalf $&tend $&tc $&cycles"
+echo "spans $&ten $&t1 $&t2 $&t3 $&tend $&tc $&cycles"
 .endc
 .end
