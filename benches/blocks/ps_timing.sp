@@ -3,8 +3,6 @@ power stage timing, drive and clamp bench
 .csparam vdd={vdd}
 .csparam vpwr={vpwr}
 
-.include $ROOT/cells/power_stage.spice
-
 * supplies
 Vcore core_src 0 pwl(0 {vdd} 14u {vdd} 15u 0 20u 0 30u {vdd} 32u {vdd} 33u 0 57u 0 67u {vdd} 69u {vdd} 70u 0 82u 0 92u {vdd})
 Rcore core_src core_feed 0.2
