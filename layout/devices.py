@@ -93,8 +93,8 @@ class Mos:
     Pins are (net, x, y_top of its m1) in the device's own frame, diffusion from y = 0 to y = w.
     """
 
-    def __init__(self, name, model, drain, gate, source, body, w, l, nf=1):
-        self.name, self.model = name, model
+    def __init__(self, name, model, drain, gate, source, body, w, l, nf=1, both_ends=False):
+        self.name, self.model, self.both_ends = name, model, both_ends
         self.drain, self.gate, self.source, self.body = drain, gate, source, body
         self.w, self.l, self.nf = snap(w / nf), l, nf
         self.pmos = "pfet" in model
@@ -116,17 +116,20 @@ class Mos:
             _, top = d.column(x, 0, w)
             net = self.source if j % 2 == 0 else self.drain
             pins.append((net, x, top))
+        top = w + BAR_GAP if self.both_ends else w + END_CAP
         for i in range(self.nf):
             gx = x0 + self.sd + i * (l + self.sd)
-            d.box("poly", gx, -BAR_GAP, gx + l, w + END_CAP)
-        # gate bar, contacted at its left end
-        d.box("poly", 0.1, -BAR_GAP - BAR, x0 + self.length - self.sd, -BAR_GAP)
-        d.box("licon", 0.2, -BAR_GAP - BAR + 0.1, 0.37, -BAR_GAP - 0.1)
-        d.box("npc", 0.1, -BAR_GAP - BAR, 0.47, -BAR_GAP)
-        d.box("li", 0.2, -BAR_GAP - BAR + 0.02, 0.37, -BAR_GAP - 0.02)
-        d.box("mcon", 0.2, -BAR_GAP - BAR + 0.1, 0.37, -BAR_GAP - 0.1)
+            d.box("poly", gx, -BAR_GAP, gx + l, top)
+        # gate bar, contacted at its left end; a long finger gets a second bar at its far end
+        bars = [-BAR_GAP - BAR] + ([w + BAR_GAP] if self.both_ends else [])
+        for bar in bars:
+            d.box("poly", 0.1, bar, x0 + self.length - self.sd, bar + BAR)
+            d.box("licon", 0.2, bar + 0.1, 0.37, bar + BAR - 0.1)
+            d.box("npc", 0.1, bar, 0.47, bar + BAR)
+            d.box("li", 0.2, bar + 0.02, 0.37, bar + BAR - 0.02)
+            d.box("mcon", 0.2, bar + 0.1, 0.37, bar + BAR - 0.1)
         gate_x = 0.285
-        d.box("m1", gate_x - STRAP / 2, -BAR_GAP - BAR + 0.04, gate_x + STRAP / 2, w)
+        d.box("m1", gate_x - STRAP / 2, -BAR_GAP - BAR + 0.04, gate_x + STRAP / 2, bars[-1] + BAR - 0.04 if self.both_ends else w)
         pins.append((self.gate, gate_x, w))
         # implants and wells, device by device
         implant = "psdm" if self.pmos else "nsdm"

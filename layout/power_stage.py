@@ -15,6 +15,7 @@ TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 CELL_GAP = 0.3
 RING = 0.6
+# the longest finger whose gate, contacted at both ends, still charges well inside a driver edge
 OUTPUT_FINGER = 200.0
 # at least this far apart, centre to centre, for m3 lines with their via pads
 M3_PITCH = 0.72
@@ -227,8 +228,8 @@ def build(path=OUTPUT):
     # output devices left of the rows, each mirrored so that its gate strap faces the rows
     mp_w = sum(x[3]["w"] for x in outputs if x[0].startswith("xmp"))
     mn_w = sum(x[3]["w"] for x in outputs if x[0].startswith("xmn"))
-    mp = Mos("mp", "sky130_fd_pr__pfet_g5v0d10v5", "OUT", "gate_p", "PVDD", "PVDD", mp_w, 0.5, round(mp_w / OUTPUT_FINGER))
-    mn = Mos("mn", "sky130_fd_pr__nfet_g5v0d10v5", "OUT", "gate_n", "PGND", "VSS", mn_w, 0.5, round(mn_w / OUTPUT_FINGER))
+    mp = Mos("mp", "sky130_fd_pr__pfet_g5v0d10v5", "OUT", "gate_p", "PVDD", "PVDD", mp_w, 0.5, round(mp_w / OUTPUT_FINGER), True)
+    mn = Mos("mn", "sky130_fd_pr__nfet_g5v0d10v5", "OUT", "gate_n", "PGND", "VSS", mn_w, 0.5, round(mn_w / OUTPUT_FINGER), True)
     middle = (n_tap_y + cap_y) / 2
     y_out = snap(middle - OUTPUT_FINGER / 2)
     block_left = -4.0
