@@ -257,6 +257,23 @@ def build(path=OUTPUT):
     out_xs = [p.x for pins in (mp_pins, mn_pins) for net, p in pins if net == "OUT"]
     d.box("m2", min(out_xs) - 0.2, bus_high - 1.2, max(out_xs) + 0.2, bus_high)
 
+    # m2 and m3 over every source and drain strap; m2 breaks where the channel's tracks cross
+    window = (channel_bottom - 1.0, channel_bottom + estimate * TRACK_PITCH + 0.6)
+    for net, p in mp_pins + mn_pins:
+        if net not in ("OUT", "PVDD", "PGND"):
+            continue
+        low, high = y_out + 0.5, y_out + OUTPUT_FINGER - 0.5
+        d.box("m3", p.x - 0.25, low, p.x + 0.25, high)
+        for a, b in ((low, window[0]), (window[1], high)):
+            if b - a < 1.0:
+                continue
+            d.box("m2", p.x - 0.15, a, p.x + 0.15, b)
+            y = a + 0.3
+            while y + 1.3 < b:
+                d.via(p.x, y)
+                d.via(p.x, y + 1.0, "via2")
+                y += 2.0
+
     # rings: mp in its own well with an n ring on PVDD and a p ring outside, mn in a p ring with a well ring outside
     mp_box = (x_mp_right - mp.width - 0.7, bus_low - 0.9, x_mp_right + 0.7 + hold_width, bus_high + 0.9)
     gate_p_x = next(p.x for net, p in mp_pins if net == "gate_p")
