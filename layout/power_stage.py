@@ -27,9 +27,10 @@ class Layout:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("power_stage")
         self.draw = Drawer(self.layout, self.top)
-        self.lower = []   # (net, x, y) pins reached on m1 from below the channel
-        self.upper = []   # (net, x, y) pins reached on m3 from above the channel
-        self.left_reach = {}  # net: (x, vias) where a track runs out to the output devices
+        # (net, x, y) of the pins reached on m1 from below the channel
+        self.lower = []
+        # net: the x of each via where its track runs out over the output devices
+        self.left_reach = {}
 
     def place(self, mos, x, y, mirror_x=False, mirror_y=False):
         cell = self.layout.create_cell(mos.name)
@@ -155,25 +156,28 @@ def build(path=OUTPUT):
     for group, x in (("hv_n", 0.0), ("lv_n", lv_start), ("hv_p", 0.0), ("lv_p", lv_start)):
         start = x
         for m in groups[group]:
+            # each latch's cross-coupled pair stands side by side in mirror
+            mirror = m.name.endswith(("_xpqb", "_xnqb"))
+            x += 0.1 if mirror else 0.0
             if group.endswith("_n"):
-                pins, _ = out.place(m, x, -m.w)
+                pins, _ = out.place(m, x + m.width if mirror else x, -m.w, mirror_x=mirror)
                 out.lower += [(net, p.x, p.y) for net, p in pins]
             else:
-                pmos_places.append((m, x))
+                pmos_places.append((m, x, mirror))
             x += m.width + gaps[group]
         rows[group] = (start, x - gaps[group] + CELL_GAP)
     upper_local = []
 
     # the channel's nets, to size it: every pin of both rows, taps and capacitors
-    nets = sorted({net for net, _, _ in out.lower} | {m.gate for m, _ in pmos_places} | {m.drain for m, _ in pmos_places}
-                  | {m.source for m, _ in pmos_places} | {net for c in caps for net in c[2]} | {"VSS", "VPWR", "VDD", "gate_p", "gate_n"})
+    nets = sorted({net for net, _, _ in out.lower} | {m.gate for m, _, _ in pmos_places} | {m.drain for m, _, _ in pmos_places}
+                  | {m.source for m, _, _ in pmos_places} | {net for c in caps for net in c[2]} | {"VSS", "VPWR", "VDD", "gate_p", "gate_n"})
     estimate = len(nets) + 4
     channel_bottom = 1.2
     y_stack = channel_bottom + estimate * TRACK_PITCH + 0.8
     y_pmos = y_stack + 0.9
 
-    for m, px in pmos_places:
-        pins, _ = out.place(m, px, y_pmos + m.w, mirror_y=True)
+    for m, px, mirror in pmos_places:
+        pins, _ = out.place(m, px + m.width if mirror else px, y_pmos + m.w, mirror_x=mirror, mirror_y=True)
         upper_local += [(net, p.x, p.y) for net, p in pins]
 
     # tap strips and their feeds to the channel
