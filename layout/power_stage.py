@@ -128,9 +128,12 @@ def build(path=OUTPUT):
         name, model, (drain, gate, source, body), sizes = device
         return Mos(name, model, drain, gate, source, body, sizes["w"], sizes["l"], int(sizes.get("nf", 1)))
 
+    # the ready sensors' high-voltage devices close the rows, next to their low-voltage halves,
+    # so that their starved nodes get short wires
+    sensors_last = sorted(small, key=lambda device: device[0].startswith("xready_"))
     groups = {
-        "hv_n": [mos(x) for x in small if x[1].endswith("nfet_g5v0d10v5")],
-        "hv_p": [mos(x) for x in small if x[1].endswith("pfet_g5v0d10v5")],
+        "hv_n": [mos(x) for x in sensors_last if x[1].endswith("nfet_g5v0d10v5")],
+        "hv_p": [mos(x) for x in sensors_last if x[1].endswith("pfet_g5v0d10v5")],
         "lv_n": [mos(x) for x in small if x[1].endswith("nfet_01v8")],
         "lv_p": [mos(x) for x in small if x[1].endswith("pfet_01v8")],
     }
@@ -150,10 +153,13 @@ def build(path=OUTPUT):
 
     def length(group):
         return sum(m.width + gaps[group] for m in groups[group])
-    lv_start = max(length("hv_n"), length("hv_p")) + 8.0
+    longest = max(length("hv_n"), length("hv_p"))
+    lv_start = longest + 5.5
     rows = {}
     pmos_places = []
-    for group, x in (("hv_n", 0.0), ("lv_n", lv_start), ("hv_p", 0.0), ("lv_p", lv_start)):
+    # both high-voltage rows end together
+    for group, x in (("hv_n", longest - length("hv_n")), ("lv_n", lv_start),
+                     ("hv_p", longest - length("hv_p")), ("lv_p", lv_start)):
         start = x
         for m in groups[group]:
             # each latch's cross-coupled pair stands side by side in mirror
