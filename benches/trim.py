@@ -12,7 +12,7 @@ TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 NOMINAL_CODE = 8
 HIGHEST_CODE = 15
 SEARCH_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}
-LEAF_CELLS = ("carrier", "bias", "ota_n", "sky130_fd_sc_hd__buf_2")
+LEAF_CELLS = ("carrier", "bias", "ota_n", "comparator", "sky130_fd_sc_hd__buf_2")
 PARENT_CELLS = ("integrator2",)
 
 # preset is released a quarter period into the first high phase, where the
@@ -22,6 +22,7 @@ SKIPPED_PERIODS = 1
 MEASURED_PERIODS = 4
 STEPS_PER_PERIOD = 1000
 RAMP_GUARD = 0.2
+STEP_AVERAGE = 5e-9
 
 
 class BenchError(Exception):
@@ -75,14 +76,8 @@ def fit_line(times, values, start, stop):
     return slope, mean_value - slope * mean_time
 
 
-def triangle_amplitude(times, values, first_peak, period, periods):
-    """Half the peak-to-peak of a triangle with maxima at first_peak + k * period.
-
-    A straight line is fitted to the middle of every ramp and the corners are
-    taken where neighbouring lines meet, so the spike that the integrator puts
-    on each carrier edge does not count. Rising and falling swings are averaged
-    in equal numbers, so a steady drift (unequal up and down currents) cancels.
-    """
+def ramp_lines(times, values, first_peak, period, periods):
+    """Slope and intercept of a line fitted to the middle of every ramp, falling ramp first."""
     if len(times) != len(values) or len(times) < 2:
         raise BenchError("waveform is empty or its columns differ in length")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -102,10 +97,70 @@ def triangle_amplitude(times, values, first_peak, period, periods):
         if slope == 0 or (slope < 0) != falling:
             raise BenchError("waveform is not a triangle with maxima at the given times")
         lines.append((slope, intercept))
-    corners = [intercept + slope * (other_intercept - intercept) / (slope - other_slope)
-               for (slope, intercept), (other_slope, other_intercept) in zip(lines, lines[1:])]
+    return lines
+
+
+def corner_times(lines):
+    return [(other_intercept - intercept) / (slope - other_slope)
+            for (slope, intercept), (other_slope, other_intercept) in zip(lines, lines[1:])]
+
+
+def triangle_amplitude(times, values, first_peak, period, periods):
+    """Half the peak-to-peak of a triangle with maxima at first_peak + k * period.
+
+    The corners are taken where the lines fitted to neighbouring ramps meet,
+    so the spike that the integrator puts on each carrier edge does not count.
+    Rising and falling swings are averaged in equal numbers, so a steady drift
+    (unequal up and down currents) cancels.
+    """
+    lines = ramp_lines(times, values, first_peak, period, periods)
+    corners = [slope * time + intercept for (slope, intercept), time in zip(lines, corner_times(lines))]
     swings = [abs(later - earlier) for earlier, later in zip(corners, corners[1:])]
     return sum(swings) / (2 * len(swings))
+
+
+def trailing_mean(times, values, width):
+    """Mean of the piecewise-linear waveform over the width before each sample, from times[0] + width on."""
+    means = []
+    area = [0.0]
+    for index in range(1, len(times)):
+        area.append(area[-1] + (values[index] + values[index - 1]) * (times[index] - times[index - 1]) / 2)
+    first = 0
+    for index, time in enumerate(times):
+        start = time - width
+        if start < times[0]:
+            continue
+        while times[first + 1] <= start:
+            first += 1
+        fraction = (start - times[first]) / (times[first + 1] - times[first])
+        value_at_start = values[first] + fraction * (values[first + 1] - values[first])
+        before = area[first] + (values[first] + value_at_start) * (start - times[first]) / 2
+        means.append((time, (area[index] - before) / width))
+    return means
+
+
+def edge_step(times, values, first_peak, period, periods):
+    """Largest departure of the waveform from its fitted ramps near the inner corners.
+
+    Near each corner the ideal triangle is the line of the ramp before the
+    corner up to where the two lines meet and the line after it from there on.
+    The departure is averaged over STEP_AVERAGE before each sample, which is
+    far shorter than the comparator's response, so that a switch glitch of
+    well under a nanosecond, which the bench's time step resolves only
+    roughly, does not set the figure.
+    """
+    lines = ramp_lines(times, values, first_peak, period, periods)
+    guard = RAMP_GUARD * period / 2
+    worst = 0.0
+    for (before, after), corner in zip(zip(lines, lines[1:]), corner_times(lines)):
+        window = [(t, v) for t, v in zip(times, values) if corner - guard - STEP_AVERAGE <= t <= corner + guard]
+        if sum(t < corner for t, _ in window) < 3 or sum(t >= corner for t, _ in window) < 3:
+            raise BenchError(f"too few samples about the corner at {corner:.4g} s")
+        departures = [v - (before if t < corner else after)[0] * t - (before if t < corner else after)[1]
+                      for t, v in window]
+        averaged = trailing_mean([t for t, _ in window], departures, STEP_AVERAGE)
+        worst = max([worst] + [abs(value) for _, value in averaged])
+    return worst
 
 
 def half_peak_to_peak(times, values, start, stop):
@@ -175,10 +230,10 @@ class Bench:
         return len(self.measured)
 
     def amplitude(self, conditions, code, name):
-        return self.triangle(conditions, code, name)[0]
+        return self.triangle(conditions, code, name)["amplitude"]
 
     def triangle(self, conditions, code, name):
-        """Fitted amplitude and half the raw peak-to-peak of v2."""
+        """Fitted amplitude, half the raw peak-to-peak and the edge step of v2."""
         key = (conditions["temp"], conditions["vdd"], conditions["vpwr"], code)
         if key not in self.measured:
             self.measured[key] = self.simulate(conditions, code, name)
@@ -226,8 +281,9 @@ class Bench:
                 raise BenchError(f"{tag} ran with {supply} at {simulated} V, not {conditions[supply]} V")
         times, values = columns["time"], columns["v(v2)"]
         end = first_peak + MEASURED_PERIODS * period
-        return (triangle_amplitude(times, values, first_peak, period, MEASURED_PERIODS),
-                half_peak_to_peak(times, values, first_peak, end))
+        return {"amplitude": triangle_amplitude(times, values, first_peak, period, MEASURED_PERIODS),
+                "peak": half_peak_to_peak(times, values, first_peak, end),
+                "step": edge_step(times, values, first_peak, period, MEASURED_PERIODS)}
 
 
 def main():
@@ -246,16 +302,18 @@ def main():
         search_target = target_amplitude(SEARCH_CONDITIONS["vpwr"], fsel)
         code = closest_code(lambda c: bench.amplitude(SEARCH_CONDITIONS, c, "search"), search_target)
         target = target_amplitude(corner["vpwr"], fsel)
-        trimmed, trimmed_peak = bench.triangle(corner, code, "corner")
+        trimmed = bench.triangle(corner, code, "corner")
         untrimmed = bench.amplitude(corner, NOMINAL_CODE, "corner")
     except BenchError as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
 
     print(f"trim_code = {code}")
-    print(f"tri_amplitude_mv = {trimmed * 1e3:.4f}")
-    print(f"tri_peak_mv = {trimmed_peak * 1e3:.4f}")
-    print(f"tri_err_pct = {(trimmed / target - 1) * 100:.4f}")
+    print(f"tri_amplitude_mv = {trimmed['amplitude'] * 1e3:.4f}")
+    print(f"tri_peak_mv = {trimmed['peak'] * 1e3:.4f}")
+    print(f"tri_err_pct = {(trimmed['amplitude'] / target - 1) * 100:.4f}")
+    print(f"v2_step_mv = {trimmed['step'] * 1e3:.4f}")
+    print(f"v2_step_pct = {trimmed['step'] / trimmed['amplitude'] * 100:.4f}")
     print(f"tri_untrimmed_pct = {(untrimmed / target - 1) * 100:.4f}")
     print(f"trim_runs = {bench.runs}")
     return 0

@@ -1,4 +1,4 @@
-.subckt carrier V1REF VG2 PHASE TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS IB
+.subckt carrier V1REF VG2 V2 PHASE TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS IB
 
 * bias
 xmib IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; lvt keeps ib high for the bias cascode
@@ -144,6 +144,18 @@ xmup2 source pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd
 xmup3 source pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
 xmup4 source pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
 
+* complementary sources into v2
+* each edge moves ic through c2 into v2 faster than ota_n can change its output current, which
+* stepped v2 by 90 to 190 mv; the copy carries that current at v2 so the output stage never sees it
+xmupf1 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units source ic into v2
+xmupf2 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
+xmupf3 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
+xmupf4 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
+xmdownf1 fsink dacsum VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units sink ic from v2
+xmdownf2 fsink dacsum VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmdownf3 fsink dacsum VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmdownf4 fsink dacsum VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+
 * steering
 * both sources run all the time and the one not feeding vg2 is dumped to a rail,
 * so an edge only moves current and starts nothing
@@ -153,5 +165,9 @@ xmup_on VG2 phase_b source VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as
 xmup_off VSS PHASE source VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dumps ic while sinking
 xmdown_on VG2 phase_b sink VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small to keep injection low
 xmdown_off VDD PHASE sink VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; draws ic from vdd while sourcing
+xmupf_on V2 PHASE fsource VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sources into v2 while vg2 sinks
+xmupf_off VSS phase_b fsource VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dumps ic while vg2 sources
+xmdownf_on V2 PHASE fsink VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks from v2 while vg2 sources
+xmdownf_off VDD phase_b fsink VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; draws ic from vdd while vg2 sinks
 
 .ends carrier

@@ -1,4 +1,4 @@
-.subckt gm_input_core INP INN FBP FBN APP APN IOUT VDD VSS IB
+.subckt gm_input_core INP INN FBP FBN APP APN IOUT VDD VSS IB FOLDAMP FOLDGATE SINKAMP SINKGATE
 
 * bias
 xref IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA reference diode, low vt for headroom
@@ -84,15 +84,15 @@ xif1 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 p
 xif2 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
 xif3 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
 xif4 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
-xfo fq fgate fold VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ boosted cascode, weak inversion
+xfo fq FOLDGATE fold VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ boosted cascode, weak inversion
 xfq IOUT vcq fq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ second cascode for output resistance
 
 * folding node booster
 xft ft nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
 xf1 f1 pgs ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
-xf2 fgate fold ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
+xf2 FOLDAMP fold ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
 xfl1 f1 f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
-xfl2 fgate f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
+xfl2 FOLDAMP f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
 
 * output sink
 xpr1 pr1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos unit feeds the nmos replica
@@ -104,16 +104,16 @@ xmgb1 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xmgc2 mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica cascode
 xmgb2 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica unit, normal vt for matching
 xmob1 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA sink, two units
-xmoc1 IOUT boost mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
+xmoc1 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
 xmob2 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA sink, two units
-xmoc2 IOUT boost mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
+xmoc2 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
 
 * sink booster
 xbt bt IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA tail
 xb1 b1 mgs bt VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal vt leaves room under boost
-xb2 boost mos bt VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal vt leaves room under boost
+xb2 SINKAMP mos bt VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal vt leaves room under boost
 xbl1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the boost level
-xbl2 boost b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the boost level
+xbl2 SINKAMP b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the boost level
 
 * degeneration
 xre_1 APP ren1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ R_E, ten units
@@ -130,6 +130,6 @@ xre_10 ren9 APN VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 .ends gm_input_core
 
 .subckt gm_input INP INN IOUT VDD VSS IB
-* the follower loops are closed here so that bench stab can open them
-xcore INP INN APP APN APP APN IOUT VDD VSS IB gm_input_core
+* the follower and booster loops are closed here so that bench stab can open them
+xcore INP INN APP APN APP APN IOUT VDD VSS IB fgate fgate boost boost gm_input_core
 .ends gm_input

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -100,6 +101,89 @@ def test_columns_of_unequal_length_fail():
     times, values = triangle(0.1636)
     with pytest.raises(trim.BenchError):
         trim.triangle_amplitude(times, values[:-1], FIRST_PEAK, PERIOD, 4)
+
+
+# step at the carrier edges
+
+def add_edge_spikes(times, values, heights, decay=0.02 * PERIOD):
+    """Outward exponential spikes starting at every corner, heights taken in turn."""
+    corner = 0
+    spiked = list(values)
+    while PERIOD / 2 + corner * PERIOD / 2 <= times[-1]:
+        start = PERIOD / 2 + corner * PERIOD / 2
+        outward = 1.0 if corner % 2 == 0 else -1.0
+        height = heights[corner % len(heights)]
+        for index, time in enumerate(times):
+            if 0 <= time - start < 20 * decay:
+                spiked[index] += outward * height * math.exp(-(time - start) / decay)
+        corner += 1
+    return spiked
+
+
+def test_clean_triangle_has_no_step():
+    times, values = triangle(0.1636)
+    assert trim.edge_step(times, values, FIRST_PEAK, PERIOD, 4) < 1e-4 * 0.1636
+
+
+def test_step_is_the_spike_height():
+    times, values = triangle(0.0818)
+    spiked = add_edge_spikes(times, values, [0.03])
+    step = trim.edge_step(times, spiked, FIRST_PEAK, PERIOD, 4)
+    assert abs(step - 0.03) < 0.06 * 0.03
+    amplitude = trim.triangle_amplitude(times, spiked, FIRST_PEAK, PERIOD, 4)
+    assert abs(amplitude - 0.0818) < 1e-3 * 0.0818
+
+
+@pytest.mark.parametrize("heights", [[0.02, 0.05], [0.05, 0.02]])
+def test_step_takes_the_larger_spike(heights):
+    times, values = triangle(0.1636)
+    spiked = add_edge_spikes(times, values, heights)
+    assert abs(trim.edge_step(times, spiked, FIRST_PEAK, PERIOD, 4) - 0.05) < 0.06 * 0.05
+
+
+def test_inward_step_counts():
+    times, values = triangle(0.1636)
+    spiked = add_edge_spikes(times, values, [-0.01])
+    assert abs(trim.edge_step(times, spiked, FIRST_PEAK, PERIOD, 4) - 0.01) < 0.06 * 0.01
+
+
+def test_step_ignores_steady_drift():
+    times, values = triangle(0.1636, drift=4e3)
+    spiked = add_edge_spikes(times, values, [0.01])
+    assert abs(trim.edge_step(times, spiked, FIRST_PEAK, PERIOD, 4) - 0.01) < 0.06 * 0.01
+
+
+def test_glitch_far_shorter_than_the_average_hardly_counts():
+    times, values = triangle(0.1636, steps=10000)
+    spiked = add_edge_spikes(times, values, [0.01], decay=0.2e-9)
+    assert trim.edge_step(times, spiked, FIRST_PEAK, PERIOD, 4) < 0.1 * 0.01
+
+
+def test_trailing_mean_of_a_line():
+    times = [index * 1e-9 for index in range(21)]
+    values = [2.0 + 1e6 * time for time in times]
+    means = trim.trailing_mean(times, values, 4.5e-9)
+    assert means[0][0] == pytest.approx(5e-9)
+    for time, mean in means:
+        assert mean == pytest.approx(2.0 + 1e6 * (time - 2.25e-9))
+
+
+def test_step_in_the_wrong_phase_fails():
+    times, values = triangle(0.1636)
+    with pytest.raises(trim.BenchError):
+        trim.edge_step(times, values, FIRST_PEAK + PERIOD / 2, PERIOD, 4)
+
+
+def test_step_with_sparse_samples_fails():
+    times, values = triangle(0.1636, steps=20)
+    with pytest.raises(trim.BenchError):
+        trim.edge_step(times, values, FIRST_PEAK, PERIOD, 4)
+
+
+def test_step_of_short_waveform_fails():
+    times, values = triangle(0.1636, periods=4)
+    with pytest.raises(trim.BenchError):
+        trim.edge_step(times, values, FIRST_PEAK, PERIOD, 4)
 
 
 # code search

@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vref v1ref 0 dc {vpwr*11/102} ac 1
 ib ib 0 2u
 vg2 vg2 0 {vdd/2}
+vv2 v2 0 {vdd/2}
 vphase phase 0 0
-xdut v1ref vg2 phase trim0 trim1 trim2 trim3 vdd 0 ib carrier
+xdut v1ref vg2 v2 phase trim0 trim1 trim2 trim3 vdd 0 ib carrier
 
 * trim code as one swept source
 vcode code 0 8
@@ -28,12 +29,16 @@ let down_ua = down*1e6
 let ic8_ua = ic8*1e6
 let mismatch = (up - down)/ic8*100
 let ic8_err = (ic8/(1.6e-6*vpwr) - 1)*100
+let ff_down = -i(vv2)[1]
+let ff_up = i(vv2)[0]
+let ff_match = ((ff_up + ff_down)/(up + down) - 1)*100
 let icar = -mean(i(vdd))*1e6
 echo "iup_ua = $&up_ua"
 echo "idown_ua = $&down_ua"
 echo "ic8_ua = $&ic8_ua"
 echo "updown_mismatch_pct = $&mismatch"
 echo "ic8_err_pct = $&ic8_err"
+echo "ff_match_pct = $&ff_match"
 echo "icar_ua = $&icar"
 
 * every trim code, sourcing

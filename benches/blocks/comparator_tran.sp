@@ -8,28 +8,37 @@ ib_mid ib_mid 0 2u
 ib_high ib_high 0 2u
 
 * one comparator per input common mode, each on its own supply meter
+* every input is driven through 8k, the output impedance of either integrator at 20 MHz in bench stab
 vm_low vdd vdd_low 0
-vinn_low inn_low 0 0.5
-vinp_low inp_low 0 pwl(0 0.45 500n 0.55 1000n 0.45)
+vinn_low inn_low_src 0 0.5
+vinp_low inp_low_src 0 pwl(0 0.45 500n 0.55 1000n 0.45)
+rp_low inp_low_src inp_low 8k
+rn_low inn_low_src inn_low 8k
 xlow inp_low inn_low out_low vdd_low 0 ib_low comparator
 xbuf_low out_low 0 0 vdd vdd x_low sky130_fd_sc_hd__buf_2
 
 vm_mid vdd vdd_mid 0
-vinn_mid inn_mid 0 0.9
-vinp_mid inp_mid 0 pwl(0 0.85 500n 0.95 1000n 0.85)
+vinn_mid inn_mid_src 0 0.9
+vinp_mid inp_mid_src 0 pwl(0 0.85 500n 0.95 1000n 0.85)
+rp_mid inp_mid_src inp_mid 8k
+rn_mid inn_mid_src inn_mid 8k
 xmid inp_mid inn_mid out_mid vdd_mid 0 ib_mid comparator
 xbuf_mid out_mid 0 0 vdd vdd x_mid sky130_fd_sc_hd__buf_2
 
 vm_high vdd vdd_high 0
-vinn_high inn_high 0 1.3
-vinp_high inp_high 0 pwl(0 1.25 500n 1.35 1000n 1.25)
+vinn_high inn_high_src 0 1.3
+vinp_high inp_high_src 0 pwl(0 1.25 500n 1.35 1000n 1.25)
+rp_high inp_high_src inp_high 8k
+rn_high inn_high_src inn_high 8k
 xhigh inp_high inn_high out_high vdd_high 0 ib_high comparator
 xbuf_high out_high 0 0 vdd vdd x_high sky130_fd_sc_hd__buf_2
 
 * trip points at 1 mV/us for offset and hysteresis
 ib_slow ib_slow 0 2u
-vinn_slow inn_slow 0 0.9
-vinp_slow inp_slow 0 pwl(0 0.89 20u 0.91 40u 0.89)
+vinn_slow inn_slow_src 0 0.9
+vinp_slow inp_slow_src 0 pwl(0 0.89 20u 0.91 40u 0.89)
+rp_slow inp_slow_src inp_slow 8k
+rn_slow inn_slow_src inn_slow 8k
 xslow inp_slow inn_slow out_slow vdd 0 ib_slow comparator
 xbuf_slow out_slow 0 0 vdd vdd x_slow sky130_fd_sc_hd__buf_2
 

@@ -9,7 +9,7 @@ ${extra_includes}
 vdd vdd 0 {vdd}
 vpwr vpwr 0 {vpwr}
 ibias vdd ibias 2u
-xbias ibias vdd 0 vpwr vcm v1ref vdd vdd ib_ota2 vdd ib_car bias
+xbias ibias vdd 0 vpwr vcm v1ref vdd vdd ib_ota2 ib_cmp ib_car bias
 
 * v1 held at vcm, so the first integrator adds no error
 ev1 v1_source 0 vcm 0 1
@@ -18,7 +18,14 @@ xint2 vg2 v2 v1 vcm range preset vdd 0 ib_ota2 integrator2
 vrange range 0 {vdd*fsel}
 vpreset preset 0 pwl(0 {vdd} ${release} {vdd} ${release_end} 0)
 
-xcarrier v1ref vg2 phase trim0 trim1 trim2 trim3 vdd 0 ib_car carrier
+* comparator and wires, as in the channel
+xcmp v1 v2 cmp vdd 0 ib_cmp comparator
+xcmp_buf cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
+cw_vg2 vg2 0 30f
+cw_v2 v2 0 30f
+cw_v1 v1 0 40f
+
+xcarrier v1ref vg2 v2 phase trim0 trim1 trim2 trim3 vdd 0 ib_car carrier
 vphase phase_source 0 pulse(0 {vdd} ${half_period} 1n 1n ${high_time} ${period})
 xphase phase_source 0 0 vdd vdd phase sky130_fd_sc_hd__buf_2
 vtrim0 trim0 0 {vdd*${bit0}}
