@@ -4,7 +4,7 @@ LOCKED := $(wildcard signoff/*.limits.toml)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all logic sim test unit signoff clean
+.PHONY: all logic sim test unit signoff resistor-sigma clean
 
 all: logic
 
@@ -20,6 +20,10 @@ sim: logic
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
 	signoff sim $(SIGNOFF_CONFIG) sine --corner $(CORNER) --samples 0
 	signoff sim $(SIGNOFF_CONFIG) iq --corner $(CORNER) --samples 0
+
+# resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
+resistor-sigma:
+	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80
 
 unit:
 	$(PYTHON) -m pytest -q tests
