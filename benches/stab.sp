@@ -32,7 +32,7 @@ iinject6 0 sinkgate dc 0 ac 0
 
 * Both loops are opened at the amplifier's inverting input by a probe source and an injection
 * source (Tian's method, two ac runs each). The probes carry no dc, so the operating point stays.
-xint1 vg1 v1 out v1ref vcm preset vdd 0 ib1 sense1 amp1 integrator1_core
+xint1 vg1 v1 out v1ref v2 preset vdd 0 ib1 sense1 amp1 integrator1_core
 vprobe1 amp1 sense1 dc 0 ac 0
 iinject1 0 amp1 dc 0 ac 0
 xint2 vg2 v2 v1 vcm range preset vdd 0 ib2 amp2 integrator2_core

@@ -1,4 +1,4 @@
-.subckt integrator1_core VG1 V1 OUT V1REF VCM PRESET VDD VSS IB SENSE AMPN
+.subckt integrator1_core VG1 V1 OUT V1REF HOLD PRESET VDD VSS IB SENSE AMPN
 
 xota V1REF AMPN drive VDD VSS IB ota_p
 
@@ -7,14 +7,16 @@ xinvn run PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xinvp run PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 
 * While PRESET is high the amplifier follows V1REF and drives VG1 through xsfb, and V1 is
-* held at VCM, so C1 charges to VCM - V1REF while neither divider carries the R1 and R3 current.
+* held at HOLD, so C1 charges to HOLD - V1REF while neither divider carries the R1 and R3 current.
+* HOLD is V2, which ota_n then holds at VCM. C1 is charged from that output rather than from the
+* VCM divider, which took microseconds to recover from the charge after a VPWR ramp.
 xoutn drive run V1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 300 ohm inside the miller loop
 xoutp drive PRESET V1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 300 ohm inside the miller loop
 xsin VG1 run SENSE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only, normal vt for low leakage
 xsbuf drive PRESET SENSE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
 xsfb drive PRESET VG1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1k, carries the R1 and R3 current
-xvcmn V1 PRESET VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges C1 only
-xvcmp V1 run VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges C1 only
+xvcmn V1 PRESET HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges C1 only
+xvcmp V1 run HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges C1 only
 
 * integrator
 xc1 VG1 V1 sky130_fd_pr__cap_mim_m3_1 w=104.7 l=104.7 $ 22 pF
@@ -160,7 +162,7 @@ xr3c_33 r3c32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 
 .ends integrator1_core
 
-.subckt integrator1 VG1 V1 OUT V1REF VCM PRESET VDD VSS IB
+.subckt integrator1 VG1 V1 OUT V1REF HOLD PRESET VDD VSS IB
 * the amplifier input is joined here so that bench stab can open the loop
-xcore VG1 V1 OUT V1REF VCM PRESET VDD VSS IB sense sense integrator1_core
+xcore VG1 V1 OUT V1REF HOLD PRESET VDD VSS IB sense sense integrator1_core
 .ends integrator1

@@ -6,7 +6,7 @@ xbias IBIAS VDD VSS VPWR vcm v1ref ib_gm ib_ota1 ib_ota2 ib_cmp ib_car bias
 
 * loop filter
 xgm INP INN vg1 VDD VSS ib_gm gm_input
-xint1 vg1 v1 OUT v1ref vcm PRESET VDD VSS ib_ota1 integrator1
+xint1 vg1 v1 OUT v1ref v2 PRESET VDD VSS ib_ota1 integrator1
 xint2 vg2 v2 v1 vcm RANGE PRESET VDD VSS ib_ota2 integrator2
 xcarrier v1ref vg2 v2 PHASE TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS ib_car carrier
 xcmp v1 v2 CMP VDD VSS ib_cmp comparator
