@@ -145,8 +145,8 @@ xmup3 source pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd
 xmup4 source pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
 
 * complementary sources into v2
-* each edge moves ic through c2 into v2 faster than ota_n can change its output current, which
-* stepped v2 by 90 to 190 mv; the copy carries that current at v2 so the output stage never sees it
+* an edge reverses ic at vg2 faster than ota_n can follow through c2, which stepped v2 by 90 to
+* 190 mv. this pair injects the opposite current into v2, so ota_n's output current stays constant.
 xmupf1 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units source ic into v2
 xmupf2 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
 xmupf3 fsource pmir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit
