@@ -23,7 +23,7 @@ sim: logic
 
 # resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
 resistor-sigma:
-	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80
+	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80 -j 2
 
 unit:
 	$(PYTHON) -m pytest -q tests
