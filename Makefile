@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout sim test unit signoff clean
+.PHONY: all logic layout sim test unit signoff resistor-sigma clean
 
 all: logic
 
@@ -30,6 +30,10 @@ sim: logic
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
 	signoff sim $(SIGNOFF_CONFIG) sine --corner $(CORNER) --samples 0
 	signoff sim $(SIGNOFF_CONFIG) iq --corner $(CORNER) --samples 0
+
+# resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
+resistor-sigma:
+	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80 -j 2
 
 unit:
 	$(PYTHON) -m pytest -q tests
