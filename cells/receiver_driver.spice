@@ -14,7 +14,7 @@ xcmp v1 v2 CMP VDD VSS ib_cmp comparator
 * half-bridge
 xpower SET_HI RST_HI SET_LO RST_LO RDY_HI RDY_LO OUT PVDD PGND VPWR VDD VSS power_stage
 
-* estimated wire loads, until the core is drawn
+* estimated wire loads of the undrawn blocks
 cw_vg1 vg1 VSS 30f
 cw_vg2 vg2 VSS 30f
 cw_v1 v1 VSS 40f
@@ -22,5 +22,4 @@ cw_v2 v2 VSS 30f
 cw_v1ref v1ref VSS 40f
 cw_vcm vcm VSS 40f
 cw_cmp CMP VSS 10f
-cw_out OUT VSS 1p
 .ends receiver_driver

@@ -24,6 +24,30 @@ MP on resistance at ss_cold
 Fast battery collapse
    In the block bench a VPWR collapse within 1 us let the 1 uF on PVDD hold MP's source up while its gate followed VPWR, a drive of 0.77 V. The bench rail now falls in 10 us. The drivers are referenced to VPWR, not PVDD, so a battery collapse faster than that can still turn MP on slightly. This is recorded as a limit of use.
 
+Gate of MP while VPWR ramps
+   With the core already on, no transistor of the high-side driver or of the hold device conducts below about 1 V of VPWR, so MP's gate floated where OUT had left it and MP saw up to 0.53 V of drive while disabled. A 254 kOhm res_high_po string from gate_p to PVDD now holds the gate at the source in either supply order. The drive during the core-first ramp fell to 0.083 V at 400 kHz and 0.074 V at 800 kHz (bench ``startup`` at tt, schematic). The string draws PVDD/254 kOhm while MP is on, 14 uA at 3.6 V, so about 7 uA at idle.
+
+Layout of the power stage
+-------------------------
+
+Implants of the guard rings
+   In the first extraction every high-voltage net read as substrate, because the guard rings' implants were drawn as filled rectangles that put p+ implant over the NMOS and n+ implant over MP. The implants are now drawn as frames under the ring diffusion.
+
+MIM feed spacing
+   The top-plate feeds of the MIM capacitors sat 1.34 um and 1.2 um from the capacitor, against rules capm.11 and capm.2b. They are now placed 1.65 um away.
+
+Tap strips past the well
+   The n-well tap strips ran past the end of their well. The wells now extend to the ends of the strips.
+
+Ready time after extraction
+   The extracted ready sensors took 34.9 ns at tt, 48.7 ns at ss_cold and 31.2 ns at ff_hot against 10.2 ns on the schematic, because their 1.5 to 2 uA bias sources charged about 17 fF of sense wire. The sensors now sit beside their low-voltage halves, which halved the wire, and their bias devices are 2 um long instead of 8 um (about 8 uA from VPWR and 6 uA from VDD). The worst set-or-reset-to-ready time on the extracted core is 20.0 ns at ss_cold (block bench ``ps_timing``).
+
+One transient in bench core
+   A second transient after ``alter`` hung, because d_cosim cannot restart its simulator. Bench ``core`` makes its 90% wave in the same transient through a kit XOR gate.
+
+Driver fingers and latch-up rules
+   Fingers of 20 to 22 um in the driver output devices tripped Magic's latch-up rules LU.2 and LU.3, so the drivers keep the narrower fingers of the first drawing.
+
 Transconductor, OTAs and integrators
 ------------------------------------
 
