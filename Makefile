@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout sim test unit signoff resistor-sigma clean
+.PHONY: all logic layout sim test unit signoff resistor-sigma crossings clean
 
 all: logic
 
@@ -34,6 +34,10 @@ sim: logic
 # resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
 resistor-sigma:
 	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80 -j 2
+
+# block benches at the crossings of the ranges, outside CI
+crossings: logic build/layout/power_stage.gds
+	$(PYTHON) benches/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
