@@ -15,11 +15,12 @@ build/logic/carousel_cosim.vvp: rtl/carousel.sv benches/logic/carousel_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# the whole channel at one corner
+# the whole channel at one corner; every bench runs, and the worst status is returned
 sim: logic
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
-	signoff sim $(SIGNOFF_CONFIG) sine --corner $(CORNER) --samples 0
-	signoff sim $(SIGNOFF_CONFIG) iq --corner $(CORNER) --samples 0
+	@status=0; for bench in loop sine iq; do \
+	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) --samples 0; \
+	    code=$$?; if [ $$code -gt $$status ]; then status=$$code; fi; \
+	done; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,14 +2,20 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 .param vpwr=3.6 fsel=0 trim=8
 .param fc={400k*(1+fsel)} tc={1/fc}
 
-* timeline: zero input, then 90% and 10% with load current, then 10% and 90% in DC steady state
-.param ten=2u tramp=1u tboost=21u tsettle=40u
-.param w0={ten+30u} tp3={w0+11*tc}
-.param w3={tp3+tsettle} tp4={w3+11*tc}
-.param w4={tp4+tsettle} tp1={w4+11*tc}
+* timeline: zero input, 90% and 10% with load current, each ramped toward full scale at 800 kHz,
+* then 10% and 90% in DC steady state
+.param ten=2u tstart=15u tramp=1u tload=15u tsettle=25u
+.param nramp={16*fsel} tduty={nramp*tc+1n}
+.param w0={ten+tstart} tp3={w0+5*tc}
+.param w3={tp3+tload} r3={w3+5*tc} tp4={r3+tduty}
+.param w4={tp4+tload} r4={w4+5*tc} tp1={r4+tduty}
 .param w1={tp1+tsettle} tp2={w1+101*tc}
-.param w2={tp2+tsettle} tend={w2+101*tc}
-.csparam w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} tend={tend}
+.param w2={tp2+tsettle} tend={w2+101.2*tc}
+.csparam w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
+
+* a change of receiver current is driven with four times its voltage for L/R ln(4/3), so that it
+* arrives in one step (L/R is 29 us with the filter and output resistance)
+.param tboost=8.5u
 
 * supplies and control
 vbat bat 0 {vpwr}
@@ -18,37 +24,50 @@ vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1 {vdd})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} 1 {vdd})
 vfsel fsel_src 0 {vdd*fsel}
 
-* inputs: 0, +0.1 vpwr, -0.1 vpwr, -0.1 vpwr, +0.1 vpwr differential
-vinp inp_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9+0.05*vpwr} {tp4} {0.9+0.05*vpwr} {tp4+tramp} {0.9-0.05*vpwr}
-+ {tp2} {0.9-0.05*vpwr} {tp2+tramp} {0.9+0.05*vpwr} 1 {0.9+0.05*vpwr})
-vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-0.05*vpwr} {tp4} {0.9-0.05*vpwr} {tp4+tramp} {0.9+0.05*vpwr}
-+ {tp2} {0.9+0.05*vpwr} {tp2+tramp} {0.9-0.05*vpwr} 1 {0.9-0.05*vpwr})
+* differential input in units of vpwr: 0, +0.1 ramped to +0.125 at 800 kHz, -0.1 ramped to -0.125,
+* -0.1, +0.1
+.param hi={0.05*vpwr} top={(0.05+0.0125*fsel)*vpwr}
+vinp inp_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9+hi} {r3} {0.9+hi} {r3+tduty} {0.9+top}
++ {tp4} {0.9+top} {tp4+tramp} {0.9-hi} {r4} {0.9-hi} {r4+tduty} {0.9-top}
++ {tp1} {0.9-top} {tp1+tramp} {0.9-hi} {tp2} {0.9-hi} {tp2+tramp} {0.9+hi} 1 {0.9+hi})
+vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-hi} {r3} {0.9-hi} {r3+tduty} {0.9-top}
++ {tp4} {0.9-top} {tp4+tramp} {0.9+hi} {r4} {0.9+hi} {r4+tduty} {0.9+top}
++ {tp1} {0.9+top} {tp1+tramp} {0.9+hi} {tp2} {0.9+hi} {tp2+tramp} {0.9-hi} 1 {0.9-hi})
 
-* DC block: held at each point's mean, or at vpwr/2 to draw load current
-* each change of receiver current is boosted for 0.7 L/R so that it arrives in one step
+* DC block: at vpwr/2 to draw load current at p3 and p4, at the output mean at p1 and p2
 vdcb dcb 0 pwl(0 {0.5*vpwr}
-+ {tp3} {0.5*vpwr} {tp3+tramp} {0.1*vpwr} {tp3+tboost} {0.1*vpwr} {tp3+tboost+tramp} {0.5*vpwr}
-+ {tp4} {0.5*vpwr} {tp4+tramp} {1.3*vpwr} {tp4+tboost} {1.3*vpwr} {tp4+tboost+tramp} {0.5*vpwr}
-+ {tp1} {0.5*vpwr} {tp1+tramp} {-0.3*vpwr} {tp1+tboost} {-0.3*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
-+ {tp2} {0.1*vpwr} {tp2+10u} {0.9*vpwr} 1 {0.9*vpwr})
++ {tp3} {0.5*vpwr} {tp3+tramp} {-0.7*vpwr} {tp3+tboost} {-0.7*vpwr} {tp3+tboost+tramp} {0.5*vpwr}
++ {tp4} {0.5*vpwr} {tp4+tramp} {2.9*vpwr} {tp4+tboost} {2.9*vpwr} {tp4+tboost+tramp} {0.5*vpwr}
++ {tp1} {0.5*vpwr} {tp1+tramp} {-1.1*vpwr} {tp1+tboost} {-1.1*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
++ {tp2} {0.1*vpwr} {tp2+tramp} {0.9*vpwr} 1 {0.9*vpwr})
 
-* the DC block starts with no charge, as the bench holds its return at the output mean
-.ic v(rcvl)={0.5*vpwr}
+* damper return: moved with the output mean of each point, so that no damper current flows when a
+* window starts
+vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.4*vpwr} {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.1*fsel)*vpwr}
++ {tp4} {(0.4+0.1*fsel)*vpwr} {tp4+tramp} {-0.4*vpwr} {r4} {-0.4*vpwr} {r4+tduty} {-(0.4+0.1*fsel)*vpwr}
++ {tp1} {-(0.4+0.1*fsel)*vpwr} {tp1+tramp} {-0.4*vpwr} {tp2} {-0.4*vpwr} {tp2+tramp} {0.4*vpwr} 1 {0.4*vpwr})
+
+* the DC block and the damper start at the output mean
+.ic v(rcvl)={0.5*vpwr} v(damp)={0.5*vpwr}
 
 .include $ROOT/benches/channel.inc
 
 .save out_pin phase xdut.v1 xdut.v2 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
-+ inp_pin inn_pin i(vi_pvdd) i(vi_pgnd)
++ inp_pin inn_pin i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep)
 
 .control
 set num_threads=1
 tran 0.5n $&tend 0 10n
 rusage time
 write wave.raw
-echo "window p0 $&w0 10"
-echo "window p3 $&w3 10"
-echo "window p4 $&w4 10"
+echo "window p0 $&w0 4"
+echo "window p3 $&w3 4"
+echo "window p4 $&w4 4"
 echo "window p1 $&w1 100"
 echo "window p2 $&w2 100"
+if $&nramp > 0
+  echo "window r3 $&r3 $&nramp"
+  echo "window r4 $&r4 $&nramp"
+end
 .endc
 .end

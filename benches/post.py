@@ -8,26 +8,62 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
 
-R1C1 = 1.0e6 * 22e-12
 DRIVE_EDGE = 1.0
 DRIVE_BOTH = 0.5
 IBIAS = 2e-6
 RECEIVER_OHM = 32.0
-SETTLE_RUN = 40
+SETTLE_BAND = 0.01
+SETTLE_HOLD = 10
+SETTLE_RUN = 30
+FINAL_RUN = 6
+POP_AVERAGE = 4
 OFF_GRACE = 200e-9
+REPLICA_R1_VOLTS = 1.0
 
 
-def carrier_edges(signals):
+def carrier_edges(signals, direction=1):
     phase = wf.signal(signals, "phase")
-    return wf.crossings(wf.signal(signals, "time"), phase, float(np.max(phase)) / 2, 1)
+    return wf.crossings(wf.signal(signals, "time"), phase, float(np.max(phase)) / 2, direction)
+
+
+def replica_r1c1(signals):
+    """R1 C1 of this corner, from the replicas of R1 and C1 in the harness.
+
+    R1 carries the replica source's 1 V; C1's current is read in the middle of
+    its voltage ramp, where it equals C1 times the ramp's slope.
+    """
+    time = wf.signal(signals, "time")
+    current_r1 = -wf.signal(signals, "i(vr1rep)")
+    ramp = wf.signal(signals, "c1rep")
+    current_c1 = -wf.signal(signals, "i(vc1rep)")
+    if not np.all(np.isfinite(current_r1)) or np.median(current_r1) <= 0:
+        raise wf.MeasureError("the R1 replica carries no current")
+    r1 = REPLICA_R1_VOLTS / float(np.median(current_r1))
+
+    slope = np.gradient(ramp, time)
+    rising = slope > 0.5 * np.max(slope)
+    if np.count_nonzero(rising) < 8:
+        raise wf.MeasureError("the C1 replica's voltage never ramps")
+    first, last = time[rising][0], time[rising][-1]
+    start, stop = first + 0.25 * (last - first), last - 0.25 * (last - first)
+    slope = (wf.value_at(time, ramp, stop) - wf.value_at(time, ramp, start)) / (stop - start)
+    c1 = wf.window_mean(time, current_c1, start, stop) / slope
+    if not (r1 > 0 and c1 > 0):
+        raise wf.MeasureError("the replicas give no time constant")
+    return r1 * c1
+
+
+def edge_levels(vpwr):
+    return 0.25 * vpwr, 0.75 * vpwr
 
 
 def loop(folder, vpwr, fsel):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
     windows = wf.read_windows(os.path.join(folder, "run.log"))
-    for name in ("p0", "p1", "p2", "p3", "p4"):
+    for name in ("p0", "p1", "p2", "p3", "p4") + (("r3", "r4") if fsel else ()):
         if name not in windows:
             raise wf.MeasureError(f"the deck echoed no window {name}")
+    r1c1 = replica_r1c1(signals)
 
     time = wf.signal(signals, "time")
     out = wf.signal(signals, "out_pin")
@@ -46,14 +82,15 @@ def loop(folder, vpwr, fsel):
     # gain from the 10% and 90% points
     low_start, low_stop = spans["p1"]
     high_start, high_stop = spans["p2"]
-    out_low = wf.corrected_mean(time, out, v1, low_start, low_stop, R1C1)
-    out_high = wf.corrected_mean(time, out, v1, high_start, high_stop, R1C1)
+    out_low = wf.corrected_mean(time, out, v1, low_start, low_stop, r1c1)
+    out_high = wf.corrected_mean(time, out, v1, high_start, high_stop, r1c1)
     in_low = wf.window_mean(time, difference, low_start, low_stop)
     in_high = wf.window_mean(time, difference, high_start, high_stop)
     figures["gain_err_pct"] = [((out_high - out_low) / (in_high - in_low) / 4.0 - 1.0) * 100.0]
     figures["duty_low_pct"] = [out_low / vpwr * 100.0]
     figures["duty_high_pct"] = [out_high / vpwr * 100.0]
-    figures["pulses"] = [wf.count_pulses(time, out, vpwr / 2, *spans[name]) for name in ("p1", "p2")]
+    figures["pulses"] = [int(np.count_nonzero(period_pulses(time, out, vpwr, edges, *windows[name]) == 1))
+                         for name in ("p1", "p2")]
 
     # edges at every point, with and without load current
     rises = np.concatenate([wf.dead_times(time, drive_low, drive_high, DRIVE_EDGE, *spans[name])
@@ -68,26 +105,50 @@ def loop(folder, vpwr, fsel):
     figures["load_ma"] = [wf.window_mean(time, current_high - current_low, *spans[name]) * 1e3
                           for name in ("p3", "p4")]
 
-    # triangles at zero input
-    start, periods = windows["p0"]
-    figures["tri_ratio"] = [wf.ripple_ratio(time, v2, v1, edges, start, periods)]
+    # duty range under load, ramped toward full scale with the load current of p3 and p4
+    if fsel:
+        high_end = loaded_limit(time, out, vpwr, edges, windows["r3"], 1)
+        low_end = loaded_limit(time, out, vpwr, edges, windows["r4"], -1)
+        figures["duty_loaded_pct"] = [low_end * 100.0, high_end * 100.0]
 
+    # triangles at zero input: V2 turns at the carrier edges, V1 at the output edges
+    start, stop = spans["p0"]
+    turns_v2 = np.concatenate((edges, carrier_edges(signals, -1)))
+    turns_v1 = np.concatenate((wf.crossings(time, out, vpwr / 2, 1), wf.crossings(time, out, vpwr / 2, -1)))
+    figures["tri_ratio"] = [wf.ramp_amplitude(time, v2, turns_v2, start, stop)
+                            / wf.ramp_amplitude(time, v1, turns_v1, start, stop)]
+
+    figures["r1c1_us"] = [r1c1 * 1e6]
     figures["cpu_s_per_cycle"] = [cpu_per_cycle(folder, time, fsel)]
     return figures
 
 
-def last_period(folder):
+def period_pulses(time, out, vpwr, edges, start, periods):
+    first, _ = wf.carrier_window(edges, start, periods)
+    periods_edges = edges[edges >= first][: periods + 1]
+    return wf.pulses_per_period(time, out, *edge_levels(vpwr), periods_edges)
+
+
+def loaded_limit(time, out, vpwr, edges, window, direction):
+    start, periods = window
+    first, _ = wf.carrier_window(edges, start, periods)
+    ramp_edges = edges[edges >= first][: periods + 1]
+    counts = wf.pulses_per_period(time, out, *edge_levels(vpwr), ramp_edges)
+    return wf.limit_duty(wf.duties(time, out, vpwr / 2, ramp_edges), counts, direction)
+
+
+def signal_span(folder):
     spans = wf.read_marks(os.path.join(folder, "run.log"), "span", 2)
-    if "last" not in spans:
-        raise wf.MeasureError("the deck echoed no span last")
-    return spans["last"]
+    if "signal" not in spans:
+        raise wf.MeasureError("the deck echoed no span signal")
+    return spans["signal"]
 
 
 def sine(folder, vpwr, fsel):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
     time = wf.signal(signals, "time")
     difference = wf.signal(signals, "inp_pin") - wf.signal(signals, "inn_pin")
-    start, stop = last_period(folder)
+    start, stop = signal_span(folder)
     frequency = 1.0 / (stop - start)
     out = wf.fundamental(time, wf.signal(signals, "out_pin"), frequency, start, stop)
     signal_in = wf.fundamental(time, difference, frequency, start, stop)
@@ -106,17 +167,19 @@ def psrr(folder, vpwr, fsel):
     out = wf.signal(signals, "out_pin")
     rail = wf.signal(signals, "vpwr_pin")
     v1 = wf.signal(signals, "xdut.v1")
+    r1c1 = replica_r1c1(signals)
     edges = carrier_edges(signals)
     offsets = []
     for name in ("before", "after"):
         start, stop = wf.carrier_window(edges, *windows[name])
-        offsets.append(wf.corrected_mean(time, out, v1, start, stop, R1C1)
+        offsets.append(wf.corrected_mean(time, out, v1, start, stop, r1c1)
                        - wf.window_mean(time, rail, start, stop) / 2.0)
     change = abs(offsets[1] - offsets[0])
     if change == 0.0:
         raise wf.MeasureError("the output did not move at all, which no circuit does")
     return {"psrr_db": [20.0 * np.log10(abs(steps["rail"][0]) / change)],
-            "offset_mv": [offset * 1e3 for offset in offsets]}
+            "offset_mv": [offset * 1e3 for offset in offsets],
+            "r1c1_us": [r1c1 * 1e6]}
 
 
 def iq(folder, vpwr, fsel):
@@ -135,7 +198,7 @@ def iq(folder, vpwr, fsel):
 def eff(folder, vpwr, fsel):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
     time = wf.signal(signals, "time")
-    start, stop = last_period(folder)
+    start, stop = signal_span(folder)
     receiver = (wf.signal(signals, "filt") - wf.signal(signals, "rcv")) ** 2 / RECEIVER_OHM
     supplied = (wf.signal(signals, "vpwr_pin") * wf.signal(signals, "i(vi_vpwr)")
                 + wf.signal(signals, "pvdd_pin") * wf.signal(signals, "i(vi_pvdd)")
@@ -154,33 +217,62 @@ def startup(folder, vpwr, fsel):
         raise wf.MeasureError("the deck echoed the wrong number of enable or disabled lines")
     time = wf.signal(signals, "time")
     out = wf.signal(signals, "out_pin")
+    v1 = wf.signal(signals, "xdut.v1")
+    receiver = wf.signal(signals, "filt") - wf.signal(signals, "rcvl")
     drive_high = wf.signal(signals, "pvdd_pin") - wf.signal(signals, "xdut.xpower.gate_p")
     drive_low = wf.signal(signals, "xdut.xpower.gate_n") - wf.signal(signals, "pgnd_pin")
+    r1c1 = replica_r1c1(signals)
     edges = carrier_edges(signals)
-    figures = {"settle_cycles": [], "off_drive_v": []}
+    period = 1.0 / (400e3 * (1 + fsel))
+    figures = {"settle_cycles": []}
 
+    # settling: corrected duty each cycle, judged against the steady state that follows
     for (instant,) in enables.values():
-        later = edges[edges > instant][: SETTLE_RUN + 1]
-        if len(later) < SETTLE_RUN + 1:
-            raise wf.MeasureError(f"fewer than {SETTLE_RUN} carrier cycles after enable at {instant:.6g} s")
-        duties = wf.duties(time, out, vpwr / 2, later)
+        later = edges[edges > instant][: SETTLE_RUN + FINAL_RUN + 1]
+        if len(later) < SETTLE_RUN + FINAL_RUN + 1:
+            raise wf.MeasureError(f"fewer than {SETTLE_RUN + FINAL_RUN} carrier cycles after enable at {instant:.6g} s")
+        duties = wf.corrected_duties(time, out, v1, vpwr, r1c1, later)
         try:
-            figures["settle_cycles"].append(wf.settle_cycles(duties, 0.01, 10))
+            final = wf.steady_value(duties[SETTLE_RUN:], SETTLE_BAND / 2)
+            figures["settle_cycles"].append(wf.settle_cycles(duties[:SETTLE_RUN], final, SETTLE_BAND, SETTLE_HOLD))
         except wf.NotSettled:
-            # not settled within the run: one more than the cycles watched, which fails the row
+            # not settled within the cycles watched: one more than those, which fails the row
             figures["settle_cycles"].append(SETTLE_RUN + 1)
 
-    # the handshake needs a few clocks to turn a device off after EN falls
-    for start, stop in disabled.values():
-        inside = (time >= start + OFF_GRACE) & (time < stop)
-        if not np.any(inside):
-            raise wf.MeasureError("a disabled span holds no sample")
-        figures["off_drive_v"].append(float(max(drive_high[inside].max(), drive_low[inside].max())))
+    # pop: steps of the receiver voltage's 4-cycle mean after each enable, and after each
+    # disable at zero input
+    rises = sorted(instant for (instant,) in enables.values())
+    falls = sorted(disabled[name][0] for name in ("toggle", "down") if name in disabled)
+    if len(falls) != 2:
+        raise wf.MeasureError("the deck echoed no disabled toggle or down span")
+    events = sorted(rises + falls + [time[-1]])
+    pops = {}
+    for kind, instants in (("enable", rises), ("disable", falls)):
+        steps = []
+        for instant in instants:
+            following = min(event for event in events if event > instant)
+            after = min(3 * POP_AVERAGE * period, following - instant)
+            steps.append(wf.largest_step(time, receiver, POP_AVERAGE * period, instant, after))
+        pops[kind] = max(steps)
+    figures["pop_mv"] = [pops["enable"] * 1e3, pops["disable"] * 1e3]
+
+    figures["off_drive_v"] = [off_drive(time, drive_high, drive_low, start, stop) for start, stop in disabled.values()]
 
     figures["ithrough_ma"] = [wf.through_current(time, wf.signal(signals, "i(vi_pvdd)"),
                                                  wf.signal(signals, "i(vi_pgnd)"), drive_high, drive_low,
                                                  DRIVE_BOTH, time[0], time[-1]) * 1e3]
     return figures
+
+
+def off_drive(time, drive_high, drive_low, start, stop):
+    """Highest drive of either device while disabled, from OFF_GRACE after the span starts.
+
+    The handshake needs a few clocks to turn a device off after EN falls.
+    """
+    inside = (time >= start + OFF_GRACE) & (time < stop)
+    if not np.any(inside):
+        raise wf.MeasureError("a disabled span holds no sample")
+    return float(max(drive_high[inside].max(), drive_low[inside].max()))
 
 
 def cpu_per_cycle(folder, time, fsel):

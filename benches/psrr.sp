@@ -2,14 +2,15 @@ psrr: output against half the power rail before and after a 300 mV rail step
 .param vpwr=3.6 fsel=0 trim=8
 .param fc={400k*(1+fsel)} tc={1/fc}
 .param vstep={vpwr < 4.25 ? 0.3 : -0.3}
-.param ten=2u tsettle=40u
-.param wa={ten+tsettle} tstep={wa+31*tc}
-.param wb={tstep+tsettle} tend={wb+31*tc}
+.param ten=2u tstart=15u tsettle=25u
+.param wa={ten+tstart} tstep={wa+21*tc}
+.param wb={tstep+tsettle} tend={wb+21.2*tc}
 .csparam wa={wa} wb={wb} tend={tend} vstep={vstep}
 
-* rail step toward the middle of its range, DC block kept at the new mean
+* rail step toward the middle of its range, the DC block and the damper kept at the new mean
 vbat bat 0 pwl(0 {vpwr} {tstep} {vpwr} {tstep+1u} {vpwr+vstep} 1 {vpwr+vstep})
 vdcb dcb 0 pwl(0 {vpwr/2} {tstep} {vpwr/2} {tstep+1u} {(vpwr+vstep)/2} 1 {(vpwr+vstep)/2})
+vdret dret 0 pwl(0 0 {tstep} 0 {tstep+1u} {vstep/2} 1 {vstep/2})
 vcore core 0 {vdd}
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1 {vdd})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} 1 {vdd})
@@ -17,20 +18,20 @@ vfsel fsel_src 0 {vdd*fsel}
 vinp inp_src 0 0.9
 vinn inn_src 0 0.9
 
-* the DC block starts with no charge, as the bench holds its return at the output mean
-.ic v(rcvl)={0.5*vpwr}
+* the DC block and the damper start at the output mean
+.ic v(rcvl)={0.5*vpwr} v(damp)={0.5*vpwr}
 
 .include $ROOT/benches/channel.inc
 
-.save out_pin phase vpwr_pin xdut.v1
+.save out_pin phase vpwr_pin xdut.v1 i(vr1rep) c1rep i(vc1rep)
 
 .control
 set num_threads=1
 tran 0.5n $&tend 0 10n
 rusage time
 write wave.raw
-echo "window before $&wa 30"
-echo "window after $&wb 30"
+echo "window before $&wa 20"
+echo "window after $&wb 20"
 echo "step rail $&vstep"
 .endc
 .end

@@ -1,7 +1,7 @@
 sine: 5 kHz at half scale through the whole channel
 .param vpwr=3.6 fsel=0 trim=8
-.param ten=2u tsine=42u fsig=5k
-.param tend={tsine+2/fsig}
+.param ten=2u tsine=17u fsig=5k
+.param tend={tsine+1/fsig+0.1u}
 .csparam tsine={tsine} tend={tend} fsig={fsig}
 
 vbat bat 0 {vpwr}
@@ -14,9 +14,10 @@ vfsel fsel_src 0 {vdd*fsel}
 vinp inp_src 0 sin(0.9 {vpwr/32} {fsig} {tsine})
 vinn inn_src 0 sin(0.9 {-vpwr/32} {fsig} {tsine})
 vdcb dcb 0 {vpwr/2}
+vdret dret 0 0
 
-* the DC block starts with no charge, as the bench holds its return at the output mean
-.ic v(rcvl)={0.5*vpwr}
+* the DC block and the damper start at the output mean
+.ic v(rcvl)={0.5*vpwr} v(damp)={0.5*vpwr}
 
 .include $ROOT/benches/channel.inc
 
@@ -28,6 +29,6 @@ tran 0.5n $&tend 0 10n
 rusage time
 write wave.raw
 let last = tsine + 1/fsig
-echo "span last $&last $&tend"
+echo "span signal $&tsine $&last"
 .endc
 .end

@@ -147,9 +147,21 @@ def corrected_mean(time, out, v1, start, stop, r1c1):
     return window_mean(time, out, start, stop) + r1c1 * drift / (stop - start)
 
 
-def count_pulses(time, out, level, start, stop):
-    rising = crossings(time, out, level, 1)
-    return int(np.count_nonzero((rising >= start) & (rising < stop)))
+def rising_edges(time, value, low, high):
+    """Times where value rises through high after it was last below low."""
+    state = np.where(value < low, -1, np.where(value > high, 1, 0))
+    marked = np.nonzero(state)[0]
+    if len(marked) < 2:
+        return np.array([])
+    steps = marked[1:][np.diff(state[marked]) > 0]
+    before = steps - 1
+    return time[before] + (high - value[before]) * (time[steps] - time[before]) / (value[steps] - value[before])
+
+
+def pulses_per_period(time, out, low, high, edges):
+    """Rising edges of OUT in each carrier period between successive edges."""
+    rising = rising_edges(time, out, low, high)
+    return np.array([np.count_nonzero((rising >= t0) & (rising < t1)) for t0, t1 in zip(edges[:-1], edges[1:])])
 
 
 def dead_times(time, drive_off, drive_on, level, start, stop):
@@ -187,34 +199,54 @@ def through_current(time, current_high, current_low, drive_high, drive_low, leve
     return float(np.max(np.minimum(current_high[both], current_low[both])))
 
 
-def ripple_ratio(time, v2, v1, edges, start, periods):
-    """Half peak-to-peak of V2 over that of V1, averaged over whole carrier periods."""
-    first, _ = carrier_window(edges, start, periods)
-    later = edges[edges >= first][: periods + 1]
-    ratios = []
-    for t0, t1 in zip(later[:-1], later[1:]):
-        inside = (time >= t0) & (time <= t1)
-        span1 = np.ptp(v1[inside])
-        if span1 <= 0:
-            raise MeasureError("V1 has no ripple")
-        ratios.append(np.ptp(v2[inside]) / span1)
-    return float(np.mean(ratios))
+RAMP_RESIDUAL = 0.05
 
 
-def settle_cycles(duties, band, hold, average=4):
-    """Cycles from the first start until the running mean duty stays within band of its final value.
+def ramp_amplitude(time, value, turns, start, stop, middle=0.5):
+    """Half the peak-to-peak swing of a triangle, from line fits to the middle of its ramps.
 
-    duties holds one duty a carrier cycle. The final value is the mean of the
-    last `hold` running means; settled means `hold` consecutive running
-    means all lie within band (absolute, in duty) of it.
+    turns are the triangle's turning points. Each ramp between two of them
+    inside [start, stop] is fitted over its middle fraction only, so a step or
+    a settling tail at a turning point is not counted, and its swing is the
+    fitted slope times the ramp's length.
+    """
+    turns = np.sort(np.asarray(turns, dtype=float))
+    turns = turns[(turns >= start) & (turns <= stop)]
+    if len(turns) < 3:
+        raise MeasureError("fewer than two ramps in the window")
+    slopes = []
+    swings = []
+    for t0, t1 in zip(turns[:-1], turns[1:]):
+        margin = (1.0 - middle) / 2.0 * (t1 - t0)
+        inside = (time >= t0 + margin) & (time <= t1 - margin)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"the ramp at {t0:.9g} s holds too few samples to fit")
+        fit = np.polyfit(time[inside] - t0, value[inside], 1)
+        slope = fit[0]
+        residual = value[inside] - np.polyval(fit, time[inside] - t0)
+        if np.sqrt(np.mean(residual ** 2)) > RAMP_RESIDUAL * abs(slope) * (t1 - t0):
+            raise MeasureError(f"the ramp at {t0:.9g} s is not straight")
+        slopes.append(slope)
+        swings.append(abs(slope) * (t1 - t0))
+    signs = np.sign(slopes)
+    if np.any(signs == 0) or np.any(signs[1:] == signs[:-1]):
+        raise MeasureError("the ramps do not alternate in direction")
+    return float(np.mean(swings)) / 2.0
+
+
+def settle_cycles(duties, final, band, hold, average=4):
+    """Cycles from the first one until the running mean duty stays within band of final.
+
+    duties holds one duty a carrier cycle; final comes from a steady state
+    after these cycles. Settled means `hold` consecutive running means of
+    `average` cycles all lie within band (absolute, in duty) of final.
     """
     duties = np.asarray(duties, dtype=float)
-    if len(duties) < average + hold:
+    if len(duties) < average + hold - 1:
         raise MeasureError("too few cycles to judge settling")
-    if np.any(~np.isfinite(duties)):
+    if np.any(~np.isfinite(duties)) or not np.isfinite(final):
         raise MeasureError("a duty is not a number")
     running = np.convolve(duties, np.ones(average) / average, mode="valid")
-    final = float(np.mean(running[-hold:]))
     inside = np.abs(running - final) <= band
     for index in range(len(running) - hold + 1):
         if np.all(inside[index:index + hold]):
@@ -222,13 +254,70 @@ def settle_cycles(duties, band, hold, average=4):
     raise NotSettled("the duty never settles")
 
 
+def steady_value(values, band):
+    """Mean of values, which must be steady: the means of both halves agree within band."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or np.any(~np.isfinite(values)):
+        raise MeasureError("too few cycles, or a value that is not a number, for a steady state")
+    half = len(values) // 2
+    if abs(np.mean(values[half:]) - np.mean(values[:half])) > band:
+        raise NotSettled("the state after the settling window still drifts")
+    return float(np.mean(values))
+
+
 def duties(time, out, level, edges):
-    """Duty of OUT in each carrier period between successive edges."""
-    high = (out > level).astype(float)
+    """Fraction of each carrier period between successive edges that OUT spends above level."""
+    rising = crossings(time, out, level, 1)
+    falling = crossings(time, out, level, -1)
     result = []
     for t0, t1 in zip(edges[:-1], edges[1:]):
-        result.append(window_mean(time, high, t0, t1))
+        starts = rising[(rising > t0) & (rising < t1)]
+        stops = falling[(falling > t0) & (falling < t1)]
+        if value_at(time, out, t0) > level:
+            starts = np.concatenate(([t0], starts))
+        if value_at(time, out, t1) > level:
+            stops = np.concatenate((stops, [t1]))
+        if len(starts) != len(stops):
+            raise MeasureError(f"unpaired output edges in the period at {t0:.9g} s")
+        result.append(float(np.sum(stops - starts)) / (t1 - t0))
     return np.array(result)
+
+
+def corrected_duties(time, out, v1, vpwr, r1c1, edges):
+    """Output mean of each carrier period, corrected by R1 C1, over VPWR."""
+    return np.array([corrected_mean(time, out, v1, t0, t1, r1c1) / vpwr for t0, t1 in zip(edges[:-1], edges[1:])])
+
+
+def running_mean(time, value, span, instants):
+    """Mean of value over [t - span, t] at each instant t."""
+    area = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2.0)))
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants - span < time[0] - EDGE_TOLERANCE) or np.any(instants > time[-1] + EDGE_TOLERANCE):
+        raise MeasureError("a running mean reaches outside the run")
+    return (np.interp(instants, time, area) - np.interp(instants - span, time, area)) / span
+
+
+def largest_step(time, value, span, event, after, points=400):
+    """Largest change of the running mean of value over span, in the time after event, from its value at event."""
+    instants = event + np.linspace(0.0, after, points + 1)
+    means = running_mean(time, value, span, instants)
+    return float(np.max(np.abs(means - means[0])))
+
+
+def limit_duty(duties, counts, direction):
+    """Extreme duty, highest for direction +1 and lowest for -1, of the cycles before the first one
+    that lacks exactly one pulse."""
+    duties = np.asarray(duties, dtype=float)
+    counts = np.asarray(counts)
+    if len(duties) != len(counts) or len(duties) == 0:
+        raise MeasureError("duties and pulse counts do not pair up")
+    missed = np.nonzero(counts != 1)[0]
+    if len(missed) == 0:
+        raise MeasureError("the duty ramp never lost a pulse, so it found no limit")
+    good = duties[: missed[0]]
+    if len(good) == 0:
+        raise MeasureError("the duty ramp lost a pulse in its first cycle")
+    return float(good.max() if direction > 0 else good.min())
 
 
 def read_marks(log_path, keyword, count):

@@ -106,11 +106,29 @@ def test_carrier_window_needs_enough_edges():
         wf.carrier_window(edges, 1e-6, 9)
 
 
-def test_count_pulses():
-    time = np.linspace(0, 250e-6, 250001)
+def test_pulses_per_period():
+    time = np.arange(0, 25e-6, 1e-9)
+    edges = np.arange(0, 25e-6 + 1e-12, 2.5e-6)
     out = square(time, 2.5e-6, 0.1, 3.6, delay=1e-6)
-    assert wf.count_pulses(time, out, 1.8, 0, 250e-6) == 100
-    assert wf.count_pulses(time, out, 1.8, 0, 125e-6) == 50
+    assert wf.pulses_per_period(time, out, 0.9, 2.7, edges).tolist() == [1] * 10
+    # a double pulse in period 3 and none in period 6 still add up to ten
+    out[(time > 8.0e-6) & (time < 8.1e-6)] = 3.6
+    out[(time > 16e-6) & (time < 17.5e-6)] = 0.0
+    counts = wf.pulses_per_period(time, out, 0.9, 2.7, edges)
+    assert counts.sum() == 10
+    assert counts.tolist() == [1, 1, 1, 2, 1, 1, 0, 1, 1, 1]
+
+
+def test_rising_edges_ignore_noise_at_the_level():
+    time = np.arange(0, 1e-6, 1e-9)
+    value = 1.8 + 0.05 * np.sin(2 * np.pi * 50e6 * time)
+    value[400:450] = 0.0
+    value[500:600] = 3.6
+    value[600:] = 0.0
+    edges = wf.rising_edges(time, value, 0.9, 2.7)
+    # the rise from the floating level at 1.8 V is not an edge, the rise from 0 V is
+    assert len(edges) == 1
+    assert edges[0] == pytest.approx(time[499] + 1e-9 * (2.7 - value[499]) / (3.6 - value[499]))
 
 
 # dead time
@@ -168,35 +186,122 @@ def triangle(time, period, amplitude):
     return amplitude * (4 * np.abs(phase - 0.5) - 1)
 
 
-def test_ripple_ratio_known_amplitudes():
-    time = np.arange(0, 50e-6, 1e-9)
-    edges = np.arange(0, 50e-6, 2.5e-6)
-    v2 = 0.9 + triangle(time, 2.5e-6, 0.164)
-    v1 = 0.9 + triangle(time, 2.5e-6, 0.051)
-    assert wf.ripple_ratio(time, v2, v1, edges, 1e-6, 10) == pytest.approx(0.164 / 0.051, rel=1e-3)
-    assert wf.ripple_ratio(time, v1, v2, edges, 1e-6, 10) == pytest.approx(0.051 / 0.164, rel=1e-3)
+def spiked(time, turns, amplitude, spike=0.0, recover=100e-9):
+    """Triangle turning at the given times, with a step outward at each turn that decays linearly."""
+    turns = np.asarray(turns)
+    value = np.interp(time, turns, amplitude * (-1.0) ** np.arange(len(turns)))
+    since = time - turns[np.clip(np.searchsorted(turns, time, side="right") - 1, 0, None)]
+    level = np.interp(time, turns, (-1.0) ** np.arange(len(turns)), left=1, right=1)
+    sign = -np.sign(np.gradient(value, time))
+    return value + spike * sign * np.clip(1 - since / recover, 0, 1) * (np.abs(level) > 0)
+
+
+def test_ramp_amplitude_ignores_the_step_at_each_turn():
+    period = 2.5e-6
+    time = np.arange(0, 30e-6, 1e-9)
+    carrier = np.arange(0, 30.1e-6, period / 2)
+    v2 = 0.9 + spiked(time, carrier, 0.164, spike=0.095)
+    # V1 turns at the output edges, a quarter period away from the carrier edges
+    v1 = 0.9 + spiked(time, carrier + period / 4, 0.028)
+    assert np.ptp(v2[(time > 5e-6) & (time < 15e-6)]) / 2 > 0.2
+    amplitude_v2 = wf.ramp_amplitude(time, v2, carrier, 5e-6, 15e-6)
+    amplitude_v1 = wf.ramp_amplitude(time, v1, carrier + period / 4, 5e-6, 15e-6)
+    assert amplitude_v2 == pytest.approx(0.164, rel=2e-3)
+    assert amplitude_v1 == pytest.approx(0.028, rel=2e-3)
+    assert amplitude_v2 / amplitude_v1 == pytest.approx(0.164 / 0.028, rel=5e-3)
+
+
+def test_ramp_amplitude_needs_the_right_turns():
+    period = 2.5e-6
+    time = np.arange(0, 30e-6, 1e-9)
+    carrier = np.arange(0, 30.1e-6, period / 2)
+    v1 = 0.9 + spiked(time, carrier + period / 4, 0.028)
+    # with the carrier edges as its turns, each of V1's fits would span a turn
+    with pytest.raises(wf.MeasureError):
+        wf.ramp_amplitude(time, v1, carrier, 5e-6, 15e-6)
+    with pytest.raises(wf.MeasureError):
+        wf.ramp_amplitude(time, v1, carrier, 5e-6, 6e-6)
 
 
 def test_settle_cycles_known_step():
-    duties = np.concatenate([np.zeros(6), np.full(30, 0.5)])
+    duties = np.concatenate([np.zeros(6), np.full(24, 0.5)])
     # running mean of 4 reaches 0.5 at cycle 9 (index 6 + 4 - 1), so 10 cycles counted
-    assert wf.settle_cycles(duties, 0.01, 10) == 10
-    ringing = np.concatenate([np.zeros(6), np.tile([0.3, 0.7], 4), np.full(30, 0.5)])
-    assert wf.settle_cycles(ringing, 0.01, 10) > wf.settle_cycles(duties, 0.01, 10)
-
-
-def test_settle_cycles_never_settles():
+    assert wf.settle_cycles(duties, 0.5, 0.01, 10) == 10
+    # a final value 2% away is never reached
     with pytest.raises(wf.NotSettled):
-        wf.settle_cycles(np.linspace(0.0, 0.5, 40), 0.01, 10)
+        wf.settle_cycles(duties, 0.52, 0.01, 10)
+    ringing = np.concatenate([np.zeros(6), np.tile([0.3, 0.7], 4), np.full(20, 0.5)])
+    assert wf.settle_cycles(ringing, 0.5, 0.01, 10) > wf.settle_cycles(duties, 0.5, 0.01, 10)
+
+
+def test_slow_ramp_does_not_settle():
+    # 0.1% a cycle: any 10 running means lie within 1% of their own mean, but the state
+    # after the window is 3% or more away
+    ramp = 0.45 + 0.001 * np.arange(36)
+    with pytest.raises(wf.NotSettled):
+        final = wf.steady_value(ramp[30:], 0.005)
+        wf.settle_cycles(ramp[:30], final, 0.01, 10)
+    with pytest.raises(wf.NotSettled):
+        wf.settle_cycles(ramp[:30], float(np.mean(ramp[30:])), 0.01, 10)
+    with pytest.raises(wf.NotSettled):
+        wf.steady_value(0.45 + 0.004 * np.arange(6), 0.005)
+
+
+def test_settle_cycles_garbled():
     with pytest.raises(wf.MeasureError):
-        wf.settle_cycles([0.5, float("nan")] * 10, 0.01, 10)
+        wf.settle_cycles([0.5, float("nan")] * 10, 0.5, 0.01, 10)
+    with pytest.raises(wf.MeasureError):
+        wf.settle_cycles([0.5] * 10, 0.5, 0.01, 10)
+    with pytest.raises(wf.MeasureError):
+        wf.steady_value([0.5], 0.005)
+
+
+def test_steady_value():
+    assert wf.steady_value([0.50, 0.51, 0.50, 0.51, 0.50, 0.51], 0.005) == pytest.approx(0.505)
 
 
 def test_duties_per_period():
     time = np.linspace(0, 10e-6, 10001)
-    out = square(time, 2.5e-6, 0.3, 3.6)
     edges = np.arange(0, 10e-6 + 1e-12, 2.5e-6)
+    out = square(time, 2.5e-6, 0.3, 3.6, delay=0.5e-6)
     assert wf.duties(time, out, 1.8, edges) == pytest.approx([0.3] * 4, abs=1e-3)
+    # a high pulse across the period boundary counts in both periods
+    out = square(time, 2.5e-6, 0.9, 3.6, delay=0.5e-6)
+    assert wf.duties(time, out, 1.8, edges) == pytest.approx([0.9] * 4, abs=1e-3)
+
+
+def test_corrected_duties():
+    time = np.linspace(0, 10e-6, 10001)
+    edges = np.arange(0, 10e-6 + 1e-12, 2.5e-6)
+    out = square(time, 2.5e-6, 0.5, 3.6, delay=0.5e-6)
+    v1 = 0.9 + 0.01 * time / 2.5e-6
+    # 10 mV a cycle with R1 C1 = 27.08 us adds 108 mV, 3% of 3.6 V
+    assert wf.corrected_duties(time, out, v1, 3.6, 27.08e-6, edges) == pytest.approx([0.5 + 0.030089] * 4, abs=1e-3)
+
+
+def test_largest_step_of_running_mean():
+    period = 2.5e-6
+    time = np.arange(0, 100e-6, 1e-9)
+    ripple = 0.5 * np.sign(np.sin(2 * np.pi * time / period))
+    value = np.where(time > 40e-6, 0.12, 0.0) + ripple
+    # the ripple averages out over four whole periods, the 120 mV step does not
+    assert wf.largest_step(time, value, 4 * period, 30e-6, 30e-6) == pytest.approx(0.12, abs=2e-3)
+    assert wf.largest_step(time, -value, 4 * period, 30e-6, 30e-6) == pytest.approx(0.12, abs=2e-3)
+    assert wf.largest_step(time, value, 4 * period, 50e-6, 30e-6) == pytest.approx(0.0, abs=2e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.largest_step(time, value, 4 * period, 5e-6, 10e-6)
+
+
+def test_limit_duty():
+    duties = [0.86, 0.87, 0.88, 0.89, 0.90]
+    assert wf.limit_duty(duties, [1, 1, 1, 0, 1], 1) == pytest.approx(0.88)
+    assert wf.limit_duty(duties[::-1], [1, 1, 2, 1, 1], -1) == pytest.approx(0.89)
+    with pytest.raises(wf.MeasureError):
+        wf.limit_duty(duties, [1] * 5, 1)
+    with pytest.raises(wf.MeasureError):
+        wf.limit_duty(duties, [0, 1, 1, 1, 1], 1)
+    with pytest.raises(wf.MeasureError):
+        wf.limit_duty(duties, [1, 1], 1)
 
 
 # log parsing
