@@ -105,9 +105,10 @@ def loop(folder, vpwr, fsel):
     figures["load_ma"] = [wf.window_mean(time, current_high - current_low, *spans[name]) * 1e3
                           for name in ("p3", "p4")]
 
-    # duty range under load, ramped toward full scale with the load current of p3 and p4
+    # duty range under load, ramped toward full scale with the load current of p3 and p4; each
+    # period is centred on the pulse that the ramp narrows (low pulses on the rising carrier edge)
     if fsel:
-        high_end = loaded_limit(time, out, vpwr, edges, windows["r3"], 1)
+        high_end = loaded_limit(time, out, vpwr, carrier_edges(signals, -1), windows["r3"], 1)
         low_end = loaded_limit(time, out, vpwr, edges, windows["r4"], -1)
         figures["duty_loaded_pct"] = [low_end * 100.0, high_end * 100.0]
 

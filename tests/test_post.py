@@ -1,0 +1,362 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import post
+import waveform as wf
+from test_waveform import write_binary_raw
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+VPWR = 3.6
+PERIOD = 2.5e-6
+STEP = 2e-9
+RAMP = 4e-9
+
+# replicas of an ss_cold-like corner: R1 C1 = 27.08 us, not the nominal 22 us
+R1 = 1.1e6
+C1 = 24.618e-12
+
+
+def write_case(folder, signals, log):
+    names = list(signals)
+    write_binary_raw(folder / "wave.raw", names, np.column_stack([signals[name] for name in names]))
+    (folder / "run.log").write_text(log)
+
+
+def replicas(time):
+    ramp = np.interp(time, [0, 0.2e-6, 2.2e-6, 1.0], [0, 0, 1, 1])
+    current = np.where((time > 0.2e-6) & (time < 2.2e-6), C1 * 0.5e6, 0.0)
+    return {"i(vr1rep)": np.full_like(time, -1.0 / R1), "c1rep": ramp, "i(vc1rep)": -current}
+
+
+def pulse(time, centre, width):
+    """1 while time lies within width/2 of centre, with linear edges of RAMP."""
+    return np.clip((width / 2 - np.abs(time - centre)) / RAMP + 0.5, 0.0, 1.0)
+
+
+def pwm(time, duties, start=0.0):
+    """High pulses centred on the middle of each carrier period, one duty a period."""
+    high = np.zeros_like(time)
+    for index, duty in enumerate(duties):
+        high = np.maximum(high, pulse(time, start + (index + 0.5) * PERIOD, duty * PERIOD))
+    return high
+
+
+def phase_of(time):
+    return np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+
+
+# the replica's time constant
+
+def test_replica_r1c1(tmp_path):
+    time = np.arange(0, 4e-6, 5e-9)
+    assert post.replica_r1c1({"time": time, **replicas(time)}) == pytest.approx(R1 * C1, rel=1e-3)
+
+
+def test_replica_broken_fails():
+    time = np.arange(0, 4e-6, 5e-9)
+    signals = {"time": time, **replicas(time)}
+    signals["i(vr1rep)"] = -signals["i(vr1rep)"]
+    with pytest.raises(wf.MeasureError):
+        post.replica_r1c1(signals)
+    signals = {"time": time, **replicas(time)}
+    signals["c1rep"] = np.zeros_like(time)
+    with pytest.raises(wf.MeasureError):
+        post.replica_r1c1(signals)
+    with pytest.raises(wf.MeasureError):
+        post.replica_r1c1({"time": time})
+
+
+def replica_lines(text, prefix):
+    return [line.split()[3:] for line in text.splitlines() if line.lower().startswith(prefix)]
+
+
+def test_replica_matches_the_first_integrator():
+    cell = open(os.path.join(ROOT, "cells", "integrator1.spice")).read()
+    harness = open(os.path.join(ROOT, "benches", "channel.inc")).read()
+    units = [line.split()[4:7] for line in cell.splitlines() if re.match(r"xr1_\d+ ", line)]
+    copies = [line.split()[4:7] for line in harness.splitlines() if re.match(r"xr1rep_\d+ ", line)]
+    assert len(units) > 0 and copies == units
+    capacitor = [line.split()[3:6] for line in cell.splitlines() if line.startswith("xc1 ")]
+    copy = [line.split()[3:6] for line in harness.splitlines() if line.startswith("xc1rep ")]
+    assert len(capacitor) == 1 and copy == capacitor
+
+
+# bench loop
+
+def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=None, dead_rise=40e-9, dead_fall=70e-9):
+    """Zero input, 90% and 10% loaded, then 100 periods at 10% and 100 at high_duty.
+
+    V1 rises by drift over the last window, and OUT's mean is lowered by the
+    R1 C1 correction of that drift, so only the replica's time constant gives
+    the window's true mean back.
+    """
+    plan = [0.5] * 10 + [0.9] * 10 + [0.1] * 10 + [0.1] * 102 + [high_duty] * 102
+    count = len(plan)
+    time = np.arange(0, count * PERIOD + STEP / 2, STEP)
+    high = pwm(time, plan)
+    if double is not None:
+        # a second, short pulse early in the period
+        high = np.maximum(high, pulse(time, (double + 0.1) * PERIOD, 0.05 * PERIOD))
+    if missing is not None:
+        high = np.where((time >= missing * PERIOD) & (time < (missing + 1) * PERIOD), 0.0, high)
+    start_p2 = 133 * PERIOD
+    stop_p2 = start_p2 + 100 * PERIOD
+    v1 = 0.9 + drift * np.clip((time - start_p2) / (stop_p2 - start_p2), 0, 1)
+    correction = R1 * C1 * drift / (stop_p2 - start_p2)
+    out = VPWR * high - np.where((time >= start_p2) & (time <= stop_p2), correction, 0.0)
+
+    # drives: the low side turns off dead_rise before each rise, turns on dead_fall after each fall
+    shifted_early = np.interp(time + dead_rise, time, high, right=high[-1])
+    shifted_late = np.interp(time - dead_fall, time, high, left=high[0])
+    drive_low = VPWR * np.minimum(1 - shifted_early, 1 - shifted_late)
+    drive_high = VPWR * high
+
+    # V2 turns at the carrier edges with a step outward, V1 at the output edges
+    v2 = 0.9 + 0.164 * (1 - 4 * np.abs(((time + PERIOD / 2) % PERIOD) / PERIOD - 0.5))
+    v1 = v1 + np.where(time < 10 * PERIOD, 0.028 * (1 - 4 * np.abs(((time + PERIOD / 4) % PERIOD) / PERIOD - 0.5)), 0.0)
+    since = time % (PERIOD / 2)
+    v2 = v2 + 0.095 * np.clip(1 - since / 100e-9, 0, 1) * np.where((time % PERIOD) < PERIOD / 2, 1, -1)
+
+    load = np.where((time >= 10 * PERIOD) & (time < 20 * PERIOD), 0.045,
+                    np.where((time >= 20 * PERIOD) & (time < 30 * PERIOD), -0.045, 0.0))
+    difference = np.where(time < 10 * PERIOD, 0.0,
+                          np.where(time < 20 * PERIOD, 0.1 * VPWR,
+                                   np.where(time < 132 * PERIOD, -0.1 * VPWR, 0.1 * VPWR)))
+    signals = {
+        "time": time, "out_pin": out, "phase": phase_of(time), "xdut.v1": v1, "xdut.v2": v2,
+        "xdut.xpower.gate_p": VPWR - drive_high, "xdut.xpower.gate_n": drive_low,
+        "pvdd_pin": np.full_like(time, VPWR), "pgnd_pin": np.zeros_like(time),
+        "inp_pin": 0.9 + difference / 2, "inn_pin": 0.9 - difference / 2,
+        "i(vi_pvdd)": np.where(high > 0.5, load, 0.0), "i(vi_pgnd)": np.where(high > 0.5, 0.0, -load),
+        **replicas(time),
+    }
+    log = (f"window p0 {2 * PERIOD} 4\nwindow p3 {12 * PERIOD} 4\nwindow p4 {22 * PERIOD} 4\n"
+           f"window p1 {31 * PERIOD} 100\nwindow p2 {start_p2} 100\n"
+           "Total analysis time (seconds) = 1170\n")
+    write_case(folder, signals, log)
+    return time
+
+
+def test_loop_known_answers(tmp_path):
+    time = loop_case(tmp_path)
+    figures = post.loop(str(tmp_path), VPWR, 0)
+    # (0.92 - 0.10) over 0.2, over 4, minus 1
+    assert figures["gain_err_pct"][0] == pytest.approx(2.5, abs=0.02)
+    assert figures["duty_high_pct"][0] == pytest.approx(92.0, abs=0.02)
+    assert figures["pulses"] == [100, 100]
+    assert figures["dt_rise_ns"] == pytest.approx([40.0, 40.0], abs=RAMP * 1e9)
+    assert figures["dt_fall_ns"] == pytest.approx([70.0, 70.0], abs=RAMP * 1e9)
+    assert figures["ithrough_ma"] == [0.0]
+    assert figures["load_ma"] == pytest.approx([45.0, -45.0], rel=0.02)
+    # the triangles: 164 mV against 28 mV, the 95 mV step at each carrier edge not counted
+    assert figures["tri_ratio"][0] == pytest.approx(0.164 / 0.028, rel=0.01)
+    assert figures["r1c1_us"][0] == pytest.approx(27.08, abs=0.01)
+    assert figures["cpu_s_per_cycle"][0] == pytest.approx(1170 / (time[-1] * 400e3))
+    assert "duty_loaded_pct" not in figures
+
+
+@pytest.mark.parametrize("drift", [0.1, -0.1])
+def test_loop_gain_needs_this_corners_r1c1(tmp_path, monkeypatch, drift):
+    loop_case(tmp_path, drift=drift)
+    assert post.loop(str(tmp_path), VPWR, 0)["gain_err_pct"][0] == pytest.approx(2.5, abs=0.02)
+    # the nominal 22 us would move the figure by 0.1 V x 5.08 us / 250 us / 0.72 V / 4, 0.07 points
+    monkeypatch.setattr(post, "replica_r1c1", lambda signals: 22e-6)
+    nominal = post.loop(str(tmp_path), VPWR, 0)["gain_err_pct"][0]
+    assert abs(nominal - 2.5) == pytest.approx(0.0706, abs=0.01)
+
+
+def test_loop_pulses_per_period(tmp_path):
+    loop_case(tmp_path, double=40, missing=60)
+    assert post.loop(str(tmp_path), VPWR, 0)["pulses"] == [98, 100]
+    loop_case(tmp_path, missing=200)
+    assert post.loop(str(tmp_path), VPWR, 0)["pulses"] == [100, 99]
+
+
+def test_loop_missing_or_garbled(tmp_path):
+    loop_case(tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("window p2", "windo p2"))
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(log.replace("window p1 ", "window p1 soon "))
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(log)
+    # at 800 kHz the duty ramps must be there
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 1)
+    (tmp_path / "wave.raw").write_bytes((tmp_path / "wave.raw").read_bytes()[:5000])
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 0)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_loaded_limit_on_a_ramp(direction):
+    # duty ramps away from 86% by 0.5% a cycle, and the pulse is lost beyond 88.9%; the periods
+    # are centred on the pulse that the ramp narrows
+    duties = 0.86 + 0.005 * np.arange(16)
+    time = np.arange(0, 17 * PERIOD, STEP)
+    narrow = pwm(time, 1 - np.where(duties > 0.889, 1.0, duties))
+    out = VPWR * (1 - narrow if direction > 0 else narrow)
+    edges = np.arange(0, 17.01 * PERIOD, PERIOD)
+    limit = post.loaded_limit(time, out, VPWR, edges, (0.0, 16), direction)
+    assert limit == pytest.approx(0.885 if direction > 0 else 0.115, abs=2e-3)
+    # no lost pulse within the ramp, no limit
+    out = VPWR * (1 - pwm(time, 1 - duties))
+    with pytest.raises(wf.MeasureError):
+        post.loaded_limit(time, out, VPWR, edges, (0.0, 16), 1)
+
+
+# bench psrr
+
+def psrr_case(folder, offsets=(1.0e-3, 1.3e-3), drifts=(5e-3, -3e-3), step=0.3):
+    """V1 drifts by unequal amounts in the two windows, and OUT's raw mean sits off by the
+    R1 C1 correction of each drift."""
+    time = np.arange(0, 120e-6, 5e-9)
+    before = time < 55e-6
+    rail = np.where(before, VPWR, VPWR + step)
+    slope = np.where(before, drifts[0], drifts[1]) / 50e-6
+    v1 = 0.9 + np.concatenate(([0.0], np.cumsum(slope[1:] * np.diff(time))))
+    offset = np.where(before, offsets[0], offsets[1])
+    out = rail / 2 + offset - R1 * C1 * slope + 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    signals = {"time": time, "out_pin": out, "phase": phase_of(time), "vpwr_pin": rail, "xdut.v1": v1,
+               **replicas(time)}
+    write_case(folder, signals, f"window before {2e-6} 20\nwindow after {62e-6} 20\nstep rail {step}\n")
+
+
+def test_psrr_known_answer(tmp_path):
+    psrr_case(tmp_path)
+    figures = post.psrr(str(tmp_path), VPWR, 0)
+    # 300 mV against a 0.3 mV change
+    assert figures["psrr_db"][0] == pytest.approx(60.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx([1.0, 1.3], abs=1e-3)
+    psrr_case(tmp_path, offsets=(1.3e-3, 1.0e-3), step=-0.3)
+    assert post.psrr(str(tmp_path), VPWR, 0)["psrr_db"][0] == pytest.approx(60.0, abs=0.01)
+    psrr_case(tmp_path, offsets=(1.0e-3, 1.6e-3))
+    assert post.psrr(str(tmp_path), VPWR, 0)["psrr_db"][0] == pytest.approx(53.98, abs=0.01)
+
+
+def test_psrr_missing_or_garbled(tmp_path):
+    psrr_case(tmp_path)
+    (tmp_path / "run.log").write_text(f"window before {2e-6} 20\nstep rail 0.3\n")
+    with pytest.raises(wf.MeasureError):
+        post.psrr(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(f"window before {2e-6} 20\nwindow after {62e-6} 20\nstep rail up\n")
+    with pytest.raises(wf.MeasureError):
+        post.psrr(str(tmp_path), VPWR, 0)
+    (tmp_path / "wave.raw").unlink()
+    with pytest.raises(wf.MeasureError):
+        post.psrr(str(tmp_path), VPWR, 0)
+
+
+# bench iq
+
+def iq_case(folder):
+    time = np.arange(0, 40e-6, 5e-9)
+    # PVDD's current swings with the carrier about 0.2 mA
+    spikes = 0.2e-3 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
+    signals = {"time": time, "phase": phase_of(time), "i(vi_vdd)": np.full_like(time, 0.3e-3),
+               "i(vi_vpwr)": np.full_like(time, 0.1e-3), "i(vi_pvdd)": spikes}
+    write_case(folder, signals, f"window idle {10e-6} 10\n")
+
+
+def test_iq_known_answer(tmp_path):
+    iq_case(tmp_path)
+    figures = post.iq(str(tmp_path), VPWR, 0)
+    # 0.3 + 0.1 + 0.2 mA, and the 2 uA reference current
+    assert figures["iq_ma"][0] == pytest.approx(0.602, abs=2e-4)
+    assert figures["iq_core_ma"][0] == pytest.approx(0.302, abs=1e-6)
+
+
+def test_iq_missing_or_garbled(tmp_path):
+    iq_case(tmp_path)
+    (tmp_path / "run.log").write_text("window idle later 10\n")
+    with pytest.raises(wf.MeasureError):
+        post.iq(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(f"window idle {10e-6} 100\n")
+    with pytest.raises(wf.MeasureError):
+        post.iq(str(tmp_path), VPWR, 0)
+
+
+# bench eff
+
+def eff_case(folder, amplitude=1.0):
+    time = np.arange(0, 300e-6, 20e-9)
+    filt = 1.8 + amplitude * np.sin(2 * np.pi * 5e3 * time)
+    signals = {"time": time, "phase": phase_of(time), "filt": filt, "rcv": np.full_like(time, 1.8),
+               "vpwr_pin": np.full_like(time, VPWR), "pvdd_pin": np.full_like(time, 3.5),
+               "vdd_pin": np.full_like(time, 1.8), "i(vi_vdd)": np.full_like(time, 0.298e-3),
+               "i(vi_vpwr)": np.full_like(time, 0.1e-3), "i(vi_pvdd)": np.full_like(time, 5e-3)}
+    write_case(folder, signals, f"span signal {50e-6} {250e-6}\n")
+
+
+def test_eff_known_answer(tmp_path):
+    eff_case(tmp_path)
+    figures = post.eff(str(tmp_path), VPWR, 0)
+    # 1 V peak in 32 ohm is 15.625 mW; 0.36 + 17.5 + 0.54 mW drawn
+    assert figures["pout_mw"][0] == pytest.approx(15.625, rel=1e-4)
+    assert figures["eff_pct"][0] == pytest.approx(15.625 / (0.36 + 17.5 + 1.8 * 0.3) * 100, rel=1e-4)
+
+
+def test_eff_missing_or_garbled(tmp_path):
+    eff_case(tmp_path)
+    (tmp_path / "run.log").write_text(f"span last {50e-6} {250e-6}\n")
+    with pytest.raises(wf.MeasureError):
+        post.eff(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(f"span signal {50e-6}\n")
+    with pytest.raises(wf.MeasureError):
+        post.eff(str(tmp_path), VPWR, 0)
+
+
+# bench sine
+
+def test_sine_known_answer(tmp_path):
+    time = np.arange(0, 260e-6, 10e-9)
+    difference = 0.225 * np.sin(2 * np.pi * 5e3 * (time - 20e-6))
+    out = 1.8 + 4 * 1.03 * difference + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    signals = {"time": time, "phase": phase_of(time), "out_pin": out,
+               "inp_pin": 0.9 + difference / 2, "inn_pin": 0.9 - difference / 2}
+    write_case(tmp_path, signals, f"span signal {20e-6} {220e-6}\nTotal analysis time (seconds) = 104\n")
+    figures = post.sine(str(tmp_path), VPWR, 0)
+    assert figures["gain_err_pct"][0] == pytest.approx(3.0, abs=0.01)
+    assert figures["cpu_s_per_cycle"][0] == pytest.approx(104 / (time[-1] * 400e3))
+
+
+# bench startup
+
+def test_off_drive_grace_time():
+    time = np.arange(0, 2e-6, 1e-9)
+    # 2 V on the high side for 150 ns after the span starts, then 0.3 V on the low side
+    drive_high = np.where((time >= 1e-6) & (time < 1.15e-6), 2.0, 0.0)
+    drive_low = np.where(time >= 1.5e-6, 0.3, 0.0)
+    assert post.off_drive(time, drive_high, drive_low, 1e-6, 2e-6) == pytest.approx(0.3)
+    assert post.off_drive(time, drive_low, drive_high, 1e-6, 2e-6) == pytest.approx(0.3)
+    # 250 ns is past the grace time
+    drive_high = np.where((time >= 1e-6) & (time < 1.25e-6), 2.0, 0.0)
+    assert post.off_drive(time, drive_high, drive_low, 1e-6, 2e-6) == pytest.approx(2.0)
+    with pytest.raises(wf.MeasureError):
+        post.off_drive(time, drive_high, drive_low, 1e-6, 1.1e-6)
+
+
+def test_cpu_per_cycle(tmp_path):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 500\n")
+    time = np.linspace(0, 250e-6, 11)
+    assert post.cpu_per_cycle(str(tmp_path), time, 0) == pytest.approx(5.0)
+    assert post.cpu_per_cycle(str(tmp_path), time, 1) == pytest.approx(2.5)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(wf.MeasureError):
+        post.cpu_per_cycle(str(tmp_path), time, 0)
+
+
+def test_main_fails_on_a_missing_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "none"))
+    monkeypatch.setenv("SIGNOFF_VPWR", "3.6")
+    monkeypatch.setattr(sys, "argv", ["post.py", "psrr"])
+    assert post.main() == 1
+    monkeypatch.setattr(sys, "argv", ["post.py", "nobench"])
+    assert post.main() == 1
