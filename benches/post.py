@@ -115,7 +115,8 @@ def loop(folder, vpwr, fsel):
     # triangles at zero input: V2 turns at the carrier edges, V1 at the output edges
     start, stop = spans["p0"]
     turns_v2 = np.concatenate((edges, carrier_edges(signals, -1)))
-    turns_v1 = np.concatenate((wf.crossings(time, out, vpwr / 2, 1), wf.crossings(time, out, vpwr / 2, -1)))
+    turns_v1 = np.concatenate((wf.rising_edges(time, out, *edge_levels(vpwr)),
+                               wf.falling_edges(time, out, *edge_levels(vpwr))))
     figures["tri_ratio"] = [wf.ramp_amplitude(time, v2, turns_v2, start, stop)
                             / wf.ramp_amplitude(time, v1, turns_v1, start, stop)]
 

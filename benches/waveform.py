@@ -158,6 +158,11 @@ def rising_edges(time, value, low, high):
     return time[before] + (high - value[before]) * (time[steps] - time[before]) / (value[steps] - value[before])
 
 
+def falling_edges(time, value, low, high):
+    """Times where value falls through low after it was last above high."""
+    return rising_edges(time, -value, -high, -low)
+
+
 def pulses_per_period(time, out, low, high, edges):
     """Rising edges of OUT in each carrier period between successive edges."""
     rising = rising_edges(time, out, low, high)

@@ -360,3 +360,63 @@ def test_main_fails_on_a_missing_folder(tmp_path, monkeypatch, capsys):
     assert post.main() == 1
     monkeypatch.setattr(sys, "argv", ["post.py", "nobench"])
     assert post.main() == 1
+
+
+def startup_case(folder, slow=False):
+    """Four enables, each followed by 38 cycles, with disabled spans between them.
+
+    The first enable starts at 30% duty for six cycles, the third drifts
+    by 0.1% a cycle, the fourth carries an 80 mV bump on the receiver for
+    eight cycles, and the receiver drops by 30 mV while EN is low between
+    the first two enables.
+    """
+    enables = {"first": 10, "again": 53, "after_core_loss": 100, "core_first": 150}
+    disabled = {"ramp": (0, 10), "toggle": (48, 53), "core_loss": (91, 100), "down": (138, 150)}
+    time = np.arange(0, 190 * PERIOD, STEP)
+    duties = np.full(190, 0.5)
+    duties[10:16] = 0.3
+    duties[100:138] = 0.45 + 0.001 * np.arange(38)
+    enabled = np.zeros(190, dtype=bool)
+    for start in enables.values():
+        enabled[start:start + 38] = True
+    high = pwm(time, np.where(enabled, duties, 0.0))
+    on = enabled[np.minimum((time // PERIOD).astype(int), 189)]
+    out = np.where(on, VPWR * high, VPWR / 2)
+    receiver = np.where((time >= 48 * PERIOD) & (time < 53 * PERIOD), -0.03, 0.0)
+    receiver += np.where((time >= 150 * PERIOD) & (time < 158 * PERIOD), 0.08, 0.0)
+    drive_low = np.where((time >= 139 * PERIOD) & (time < 140 * PERIOD), 0.2, 0.0)
+    drive_high = np.where((time >= 48 * PERIOD) & (time < 48 * PERIOD + 100e-9), 2.0, 0.0)
+    signals = {"time": time, "out_pin": out, "phase": phase_of(time), "filt": 1.8 + receiver,
+               "rcvl": np.full_like(time, 1.8), "xdut.v1": np.full_like(time, 0.9),
+               "xdut.xpower.gate_p": VPWR - drive_high, "xdut.xpower.gate_n": drive_low,
+               "pvdd_pin": np.full_like(time, VPWR), "pgnd_pin": np.zeros_like(time),
+               "i(vi_pvdd)": np.zeros_like(time), "i(vi_pgnd)": np.zeros_like(time), **replicas(time)}
+    log = "".join(f"enable {name} {(start - 0.5) * PERIOD}\n" for name, start in enables.items())
+    log += "".join(f"disabled {name} {start * PERIOD} {(stop - 0.5) * PERIOD}\n"
+                   for name, (start, stop) in disabled.items())
+    write_case(folder, signals, log)
+
+
+def test_startup_known_answers(tmp_path):
+    startup_case(tmp_path)
+    figures = post.startup(str(tmp_path), VPWR, 0)
+    # the third enable drifts, so it never settles within the 30 cycles watched
+    assert figures["settle_cycles"] == [10, 4, 31, 4]
+    assert figures["pop_mv"] == pytest.approx([80.0, 30.0], abs=0.5)
+    assert figures["off_drive_v"] == pytest.approx([0.0, 0.0, 0.0, 0.2])
+    assert figures["ithrough_ma"] == [0.0]
+
+
+def test_startup_missing_or_garbled(tmp_path):
+    startup_case(tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("enable again", "enabled again"))
+    with pytest.raises(wf.MeasureError):
+        post.startup(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(log.replace("disabled toggle", "disabled toggled"))
+    with pytest.raises(wf.MeasureError):
+        post.startup(str(tmp_path), VPWR, 0)
+    # the last enable needs 36 whole cycles after it
+    (tmp_path / "run.log").write_text(log.replace(f"enable core_first {149.5 * PERIOD}", f"enable core_first {160 * PERIOD}"))
+    with pytest.raises(wf.MeasureError):
+        post.startup(str(tmp_path), VPWR, 0)
