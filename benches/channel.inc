@@ -1,7 +1,7 @@
 * whole-channel harness: supplies, sources, load, logic and the channel
 * the deck drives nodes bat, core, inp_src, inn_src, en_src, rstn_src, fsel_src, dcb and dret
 
-* supplies, 0.2 ohm each
+* supplies and grounds, 0.2 ohm each
 rbat_vpwr bat vpwr_pin 0.2
 rbat_pvdd bat pvdd_rail 0.2
 cpvdd pvdd_rail 0 1u

@@ -2,15 +2,16 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 .param vpwr=3.6 fsel=0 trim=8
 .param fc={400k*(1+fsel)} tc={1/fc}
 
-* timeline: zero input, 90% and 10% with load current, each ramped toward full scale at 800 kHz,
-* then 10% and 90% in DC steady state
-.param ten=2u tstart=15u tramp=1u tload=15u tsettle=25u
+* timeline: zero input, then 80% with 45 mA out of OUT, ramped to 96% at 800 kHz, then 90% in DC
+* steady state, then 20% with 45 mA into OUT, ramped to 4% at 800 kHz, then 10% in DC steady state;
+* the loaded points sit inside the duty range that the handshake keeps under load
+.param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
 .param nramp={16*fsel} tduty={nramp*tc+1n}
 .param w0={ten+tstart} tp3={w0+5*tc}
-.param w3={tp3+tload} r3={w3+5*tc} tp4={r3+tduty}
+.param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
+.param w2={tp2+tsettle} tp4={w2+101*tc}
 .param w4={tp4+tload} r4={w4+5*tc} tp1={r4+tduty}
-.param w1={tp1+tsettle} tp2={w1+101*tc}
-.param w2={tp2+tsettle} tend={w2+101.2*tc}
+.param w1={tp1+tsettle} tend={w1+101.2*tc}
 .csparam w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
 
 * a change of receiver current is driven with four times its voltage for L/R ln(4/3), so that it
@@ -24,28 +25,31 @@ vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1 {vdd})
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} 1 {vdd})
 vfsel fsel_src 0 {vdd*fsel}
 
-* differential input in units of vpwr: 0, +0.1 ramped to +0.125 at 800 kHz, -0.1 ramped to -0.125,
-* -0.1, +0.1
-.param hi={0.05*vpwr} top={(0.05+0.0125*fsel)*vpwr}
-vinp inp_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9+hi} {r3} {0.9+hi} {r3+tduty} {0.9+top}
-+ {tp4} {0.9+top} {tp4+tramp} {0.9-hi} {r4} {0.9-hi} {r4+tduty} {0.9-top}
-+ {tp1} {0.9-top} {tp1+tramp} {0.9-hi} {tp2} {0.9-hi} {tp2+tramp} {0.9+hi} 1 {0.9+hi})
-vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-hi} {r3} {0.9-hi} {r3+tduty} {0.9-top}
-+ {tp4} {0.9-top} {tp4+tramp} {0.9+hi} {r4} {0.9+hi} {r4+tduty} {0.9+top}
-+ {tp1} {0.9+top} {tp1+tramp} {0.9+hi} {tp2} {0.9+hi} {tp2+tramp} {0.9-hi} 1 {0.9-hi})
+* input per side, in units of vpwr: 0.0375 for 80%, 0.0575 for 96%, 0.05 for 90%
+.param load={0.0375*vpwr} top={(0.0375+0.02*fsel)*vpwr} full={0.05*vpwr}
+vinp inp_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9+load} {r3} {0.9+load} {r3+tduty} {0.9+top}
++ {tp2+tramp} {0.9+full} {tp4} {0.9+full} {tp4+tramp} {0.9-load} {r4} {0.9-load}
++ {r4+tduty} {0.9-top} {tp1+tramp} {0.9-full} 1 {0.9-full})
+vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-load} {r3} {0.9-load} {r3+tduty} {0.9-top}
++ {tp2+tramp} {0.9-full} {tp4} {0.9-full} {tp4+tramp} {0.9+load} {r4} {0.9+load}
++ {r4+tduty} {0.9+top} {tp1+tramp} {0.9+full} 1 {0.9+full})
 
-* DC block: at vpwr/2 to draw load current at p3 and p4, at the output mean at p1 and p2
+* DC block: 0.4 vpwr from the output mean at the loaded points and moved with their ramps, at the
+* output mean at p1 and p2
 vdcb dcb 0 pwl(0 {0.5*vpwr}
-+ {tp3} {0.5*vpwr} {tp3+tramp} {-0.7*vpwr} {tp3+tboost} {-0.7*vpwr} {tp3+tboost+tramp} {0.5*vpwr}
-+ {tp4} {0.5*vpwr} {tp4+tramp} {2.9*vpwr} {tp4+tboost} {2.9*vpwr} {tp4+tboost+tramp} {0.5*vpwr}
-+ {tp1} {0.5*vpwr} {tp1+tramp} {-1.1*vpwr} {tp1+tboost} {-1.1*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
-+ {tp2} {0.1*vpwr} {tp2+tramp} {0.9*vpwr} 1 {0.9*vpwr})
++ {tp3} {0.5*vpwr} {tp3+tramp} {-0.8*vpwr} {tp3+tboost} {-0.8*vpwr} {tp3+tboost+tramp} {0.4*vpwr}
++ {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.16*fsel)*vpwr}
++ {tp2+tramp} {2.1*vpwr} {tp2+tboost} {2.1*vpwr} {tp2+tboost+tramp} {0.9*vpwr}
++ {tp4} {0.9*vpwr} {tp4+tramp} {1.8*vpwr} {tp4+tboost} {1.8*vpwr} {tp4+tboost+tramp} {0.6*vpwr}
++ {r4} {0.6*vpwr} {r4+tduty} {(0.6-0.16*fsel)*vpwr}
++ {tp1+tramp} {-1.1*vpwr} {tp1+tboost} {-1.1*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
++ 1 {0.1*vpwr})
 
-* damper return: moved with the output mean of each point, so that no damper current flows when a
-* window starts
-vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.4*vpwr} {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.1*fsel)*vpwr}
-+ {tp4} {(0.4+0.1*fsel)*vpwr} {tp4+tramp} {-0.4*vpwr} {r4} {-0.4*vpwr} {r4+tduty} {-(0.4+0.1*fsel)*vpwr}
-+ {tp1} {-(0.4+0.1*fsel)*vpwr} {tp1+tramp} {-0.4*vpwr} {tp2} {-0.4*vpwr} {tp2+tramp} {0.4*vpwr} 1 {0.4*vpwr})
+* damper return: moved with the output mean, so that no damper current flows when a window starts
+vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {(0.3+0.16*fsel)*vpwr}
++ {tp2+tramp} {0.4*vpwr} {tp4} {0.4*vpwr} {tp4+tramp} {-0.3*vpwr}
++ {r4} {-0.3*vpwr} {r4+tduty} {-(0.3+0.16*fsel)*vpwr} {tp1+tramp} {-0.4*vpwr}
++ 1 {-0.4*vpwr})
 
 * the DC block and the damper start at the output mean
 .ic v(rcvl)={0.5*vpwr} v(damp)={0.5*vpwr}
