@@ -53,6 +53,12 @@ def replica_r1c1(signals):
     return r1 * c1
 
 
+def output_mean(time, out, v1, span, periods, r1c1):
+    """R1 C1-corrected output mean over a window, V1 taken over a quarter period at each end."""
+    start, stop = span
+    return wf.corrected_mean(time, out, v1, start, stop, r1c1, (stop - start) / periods / 4)
+
+
 def edge_levels(vpwr):
     return 0.25 * vpwr, 0.75 * vpwr
 
@@ -82,8 +88,8 @@ def loop(folder, vpwr, fsel):
     # gain from the 10% and 90% points
     low_start, low_stop = spans["p1"]
     high_start, high_stop = spans["p2"]
-    out_low = wf.corrected_mean(time, out, v1, low_start, low_stop, r1c1)
-    out_high = wf.corrected_mean(time, out, v1, high_start, high_stop, r1c1)
+    out_low = output_mean(time, out, v1, spans["p1"], windows["p1"][1], r1c1)
+    out_high = output_mean(time, out, v1, spans["p2"], windows["p2"][1], r1c1)
     in_low = wf.window_mean(time, difference, low_start, low_stop)
     in_high = wf.window_mean(time, difference, high_start, high_stop)
     figures["gain_err_pct"] = [((out_high - out_low) / (in_high - in_low) / 4.0 - 1.0) * 100.0]
@@ -174,7 +180,7 @@ def psrr(folder, vpwr, fsel):
     offsets = []
     for name in ("before", "after"):
         start, stop = wf.carrier_window(edges, *windows[name])
-        offsets.append(wf.corrected_mean(time, out, v1, start, stop, r1c1)
+        offsets.append(output_mean(time, out, v1, (start, stop), windows[name][1], r1c1)
                        - wf.window_mean(time, rail, start, stop) / 2.0)
     change = abs(offsets[1] - offsets[0])
     if change == 0.0:

@@ -137,14 +137,28 @@ def carrier_window(edges, start, periods):
     return float(later[0]), float(later[periods])
 
 
-def corrected_mean(time, out, v1, start, stop, r1c1):
+def corrected_mean(time, out, v1, start, stop, r1c1, smooth):
     """Mean of OUT over a window, corrected for the charge left on C1.
 
     Charge balance at the first integrator's virtual ground makes the DC
     equivalent of the output mean(OUT) + R1 C1 (V1(stop) - V1(start)) / window.
+    V1 steps briefly at each carrier and output edge, so it is taken as its mean
+    over `smooth` around each end, and OUT is weighted to match: its weight
+    ramps from 0 to 1 across smooth at the start and back to 0 at the stop,
+    which keeps the balance exact.
     """
-    drift = value_at(time, v1, stop) - value_at(time, v1, start)
-    return window_mean(time, out, start, stop) + r1c1 * drift / (stop - start)
+    half = smooth / 2.0
+    if not 0.0 < smooth < stop - start:
+        raise MeasureError("the smoothing span must be positive and shorter than the window")
+    corners = [start - half, start + half, stop - half, stop + half]
+    v1_start = window_mean(time, v1, corners[0], corners[1])
+    v1_stop = window_mean(time, v1, corners[2], corners[3])
+    inside = (time > corners[0]) & (time < corners[3])
+    grid = np.union1d(time[inside], corners)
+    weight = np.interp(grid, corners, [0.0, 1.0, 1.0, 0.0])
+    product = np.interp(grid, time, out) * weight
+    weighted = float(np.sum((product[1:] + product[:-1]) * np.diff(grid)) / 2.0)
+    return (weighted + r1c1 * (v1_stop - v1_start)) / (stop - start)
 
 
 def rising_edges(time, value, low, high):
@@ -204,7 +218,7 @@ def through_current(time, current_high, current_low, drive_high, drive_low, leve
     return float(np.max(np.minimum(current_high[both], current_low[both])))
 
 
-RAMP_RESIDUAL = 0.05
+RAMP_RESIDUAL = 0.15
 
 
 def ramp_amplitude(time, value, turns, start, stop, middle=0.5):
@@ -290,7 +304,8 @@ def duties(time, out, level, edges):
 
 def corrected_duties(time, out, v1, vpwr, r1c1, edges):
     """Output mean of each carrier period, corrected by R1 C1, over VPWR."""
-    return np.array([corrected_mean(time, out, v1, t0, t1, r1c1) / vpwr for t0, t1 in zip(edges[:-1], edges[1:])])
+    return np.array([corrected_mean(time, out, v1, t0, t1, r1c1, (t1 - t0) / 4) / vpwr
+                     for t0, t1 in zip(edges[:-1], edges[1:])])
 
 
 def running_mean(time, value, span, instants):

@@ -91,12 +91,51 @@ def test_window_mean_of_ramp():
 
 
 def test_corrected_mean_sign_and_size():
-    time = np.linspace(0, 100e-6, 10001)
+    time = np.linspace(-10e-6, 110e-6, 12001)
     out = np.full_like(time, 1.8)
     v1 = 0.9 + 0.1 * time / 100e-6
     # V1 rising by 0.1 V over 100 us with R1 C1 = 22 us adds 22 mV
-    assert wf.corrected_mean(time, out, v1, 0, 100e-6, 22e-6) == pytest.approx(1.822, abs=1e-6)
-    assert wf.corrected_mean(time, out, v1[::-1], 0, 100e-6, 22e-6) == pytest.approx(1.778, abs=1e-6)
+    assert wf.corrected_mean(time, out, v1, 0, 100e-6, 22e-6, 1e-6) == pytest.approx(1.822, abs=1e-6)
+    assert wf.corrected_mean(time, out, 1.8 - v1, 0, 100e-6, 22e-6, 1e-6) == pytest.approx(1.778, abs=1e-6)
+    with pytest.raises(wf.MeasureError):
+        wf.corrected_mean(time, out, v1, 0, 100e-6, 22e-6, 0.0)
+    with pytest.raises(wf.MeasureError):
+        wf.corrected_mean(time, out, v1, -9.8e-6, 100e-6, 22e-6, 1e-6)
+
+
+def integrator_case(r1c1, kick):
+    """OUT switching about a 41% duty with one clock of jitter, V1 its exact integral, and a
+    step on V1 at each carrier edge that decays in 100 ns."""
+    period = 2.5e-6
+    clock = period / 128
+    generator = np.random.default_rng(5)
+    rises = []
+    time = [0.0]
+    for index in range(40):
+        start = index * period + 0.3 * period + clock * generator.integers(-1, 2)
+        stop = start + 0.41 * period + clock * generator.integers(-1, 2)
+        rises.append((start, stop))
+    grid = np.arange(0, 40 * period, 1e-9)
+    out = np.zeros_like(grid)
+    for start, stop in rises:
+        out[(grid >= start) & (grid < stop)] = 3.6
+    reference = 1.5
+    v1 = 0.9 - np.concatenate(([0.0], np.cumsum((out[1:] + out[:-1]) / 2 - reference) * 1e-9)) / r1c1
+    since = grid % period
+    v1 = v1 + kick * np.clip(1 - since / 100e-9, 0, 1)
+    return grid, out, v1, reference
+
+
+@pytest.mark.parametrize("r1c1", [17.4e-6, 27.08e-6])
+def test_corrected_mean_is_exact_for_an_integrator(r1c1):
+    time, out, v1, reference = integrator_case(r1c1, 0.006)
+    period = 2.5e-6
+    # the DC equivalent of OUT is the virtual ground's level, whatever the windows' duty
+    for start, periods in ((2 * period, 30), (5 * period, 7), (10 * period, 1)):
+        stop = start + periods * period
+        assert wf.corrected_mean(time, out, v1, start, stop, r1c1, period / 4) == pytest.approx(reference, abs=2e-5)
+    # with 22 us in place of this R1 C1 the figure moves
+    assert abs(wf.corrected_mean(time, out, v1, 10 * period, 11 * period, 22e-6, period / 4) - reference) > 1e-3
 
 
 def test_carrier_window_needs_enough_edges():
@@ -271,7 +310,7 @@ def test_duties_per_period():
 
 
 def test_corrected_duties():
-    time = np.linspace(0, 10e-6, 10001)
+    time = np.linspace(-1e-6, 11e-6, 12001)
     edges = np.arange(0, 10e-6 + 1e-12, 2.5e-6)
     out = square(time, 2.5e-6, 0.5, 3.6, delay=0.5e-6)
     v1 = 0.9 + 0.01 * time / 2.5e-6
