@@ -380,7 +380,10 @@ def fundamental(time, value, frequency, start, stop):
 
 
 def cpu_seconds(log_path):
-    text = open(log_path, encoding="latin-1").read()
+    try:
+        text = open(log_path, encoding="latin-1").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {log_path}: {error}") from error
     match = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
     if not match:
         raise MeasureError("ngspice printed no analysis time")

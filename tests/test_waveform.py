@@ -363,6 +363,8 @@ def test_cpu_seconds(tmp_path):
     log.write_text("nothing\n")
     with pytest.raises(wf.MeasureError):
         wf.cpu_seconds(log)
+    with pytest.raises(wf.MeasureError):
+        wf.cpu_seconds(tmp_path / "missing.log")
 
 
 def test_read_marks(tmp_path):
