@@ -234,7 +234,9 @@ def startup(folder, vpwr, fsel):
     period = 1.0 / (400e3 * (1 + fsel))
     figures = {"settle_cycles": []}
 
-    # settling: corrected duty each cycle, judged against the steady state that follows
+    # settling: corrected duty each cycle, judged against the steady state that follows; the
+    # largest distance of OUT's plain 4-cycle mean from that state is the drive behind a pop
+    steps = []
     for (instant,) in enables.values():
         later = edges[edges > instant][: SETTLE_RUN + FINAL_RUN + 1]
         if len(later) < SETTLE_RUN + FINAL_RUN + 1:
@@ -242,27 +244,30 @@ def startup(folder, vpwr, fsel):
         duties = wf.corrected_duties(time, out, v1, vpwr, r1c1, later)
         try:
             final = wf.steady_value(duties[SETTLE_RUN:], SETTLE_BAND / 2)
+        except wf.NotSettled:
+            # no steady state after the cycles watched: one more than those, which fails the row
+            figures["settle_cycles"].append(SETTLE_RUN + 1)
+            continue
+        means = [wf.window_mean(time, out, t0, t1) for t0, t1 in zip(later[:SETTLE_RUN], later[1:SETTLE_RUN + 1])]
+        running = np.convolve(means, np.ones(POP_AVERAGE) / POP_AVERAGE, mode="valid")
+        steps.append(float(np.max(np.abs(running - final * vpwr))))
+        try:
             figures["settle_cycles"].append(wf.settle_cycles(duties[:SETTLE_RUN], final, SETTLE_BAND, SETTLE_HOLD))
         except wf.NotSettled:
-            # not settled within the cycles watched: one more than those, which fails the row
             figures["settle_cycles"].append(SETTLE_RUN + 1)
+    if not steps:
+        raise wf.MeasureError("no enable reached a steady state")
+    figures["enable_step_mv"] = [max(steps) * 1e3]
 
-    # pop: steps of the receiver voltage's 4-cycle mean after each enable, and after each
-    # disable at zero input
-    rises = sorted(instant for (instant,) in enables.values())
-    falls = sorted(disabled[name][0] for name in ("toggle", "down") if name in disabled)
-    if len(falls) != 2:
-        raise wf.MeasureError("the deck echoed no disabled toggle or down span")
-    events = sorted(rises + falls + [time[-1]])
-    pops = {}
-    for kind, instants in (("enable", rises), ("disable", falls)):
-        steps = []
-        for instant in instants:
-            following = min(event for event in events if event > instant)
-            after = min(3 * POP_AVERAGE * period, following - instant)
-            steps.append(wf.largest_step(time, receiver, POP_AVERAGE * period, instant, after))
-        pops[kind] = max(steps)
-    figures["pop_mv"] = [pops["enable"] * 1e3, pops["disable"] * 1e3]
+    # pop: steps of the receiver voltage's 4-cycle mean at the EN toggle, where the load is at
+    # rest before the event (the supply events leave the load ringing for tens of microseconds)
+    if "again" not in enables or "toggle" not in disabled:
+        raise wf.MeasureError("the deck echoed no enable again or disabled toggle")
+    fall, rise = disabled["toggle"]
+    pop_enable = wf.largest_step(time, receiver, POP_AVERAGE * period, enables["again"][0],
+                                 3 * POP_AVERAGE * period)
+    pop_disable = wf.largest_step(time, receiver, POP_AVERAGE * period, fall, rise - fall)
+    figures["pop_mv"] = [pop_enable * 1e3, pop_disable * 1e3]
 
     figures["off_drive_v"] = [off_drive(time, drive_high, drive_low, start, stop) for start, stop in disabled.values()]
 

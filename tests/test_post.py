@@ -366,7 +366,7 @@ def startup_case(folder, slow=False):
     """Four enables, each followed by 38 cycles, with disabled spans between them.
 
     The first enable starts at 30% duty for six cycles, the third drifts
-    by 0.1% a cycle, the fourth carries an 80 mV bump on the receiver for
+    by 0.1% a cycle, the second carries an 80 mV bump on the receiver for
     eight cycles, and the receiver drops by 30 mV while EN is low between
     the first two enables.
     """
@@ -383,7 +383,8 @@ def startup_case(folder, slow=False):
     on = enabled[np.minimum((time // PERIOD).astype(int), 189)]
     out = np.where(on, VPWR * high, VPWR / 2)
     receiver = np.where((time >= 48 * PERIOD) & (time < 53 * PERIOD), -0.03, 0.0)
-    receiver += np.where((time >= 150 * PERIOD) & (time < 158 * PERIOD), 0.08, 0.0)
+    receiver += np.where((time >= 53 * PERIOD) & (time < 61 * PERIOD), 0.08, 0.0)
+    receiver += np.where((time >= 150 * PERIOD) & (time < 158 * PERIOD), 0.5, 0.0)
     drive_low = np.where((time >= 139 * PERIOD) & (time < 140 * PERIOD), 0.2, 0.0)
     drive_high = np.where((time >= 48 * PERIOD) & (time < 48 * PERIOD + 100e-9), 2.0, 0.0)
     signals = {"time": time, "out_pin": out, "phase": phase_of(time), "filt": 1.8 + receiver,
@@ -402,7 +403,11 @@ def test_startup_known_answers(tmp_path):
     figures = post.startup(str(tmp_path), VPWR, 0)
     # the third enable drifts, so it never settles within the 30 cycles watched
     assert figures["settle_cycles"] == [10, 4, 31, 4]
-    assert figures["pop_mv"] == pytest.approx([80.0, 30.0], abs=0.5)
+    # from -30 mV while disabled to the 80 mV bump; the bump after the supply events' enable is
+    # not a pop of the EN toggle
+    assert figures["pop_mv"] == pytest.approx([110.0, 30.0], abs=0.5)
+    # 30% duty against 50% for the first four cycles, on 3.6 V
+    assert figures["enable_step_mv"] == pytest.approx([720.0], abs=2.0)
     assert figures["off_drive_v"] == pytest.approx([0.0, 0.0, 0.0, 0.2])
     assert figures["ithrough_ma"] == [0.0]
 
