@@ -2,9 +2,10 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 .param vpwr=3.6 fsel=0 trim=8
 .param fc={400k*(1+fsel)} tc={1/fc}
 
-* timeline: zero input, then 80% with 45 mA out of OUT, ramped to 96% at 800 kHz, then 90% in DC
-* steady state, then 20% with 45 mA into OUT, ramped to 4% at 800 kHz, then 10% in DC steady state;
-* the loaded points sit inside the duty range that the handshake keeps under load
+* timeline: zero input, then 80% with 0.4 vpwr across the receiver (45 mA out of OUT at 3.6 V),
+* ramped to 96% at 800 kHz, then 90% in DC steady state, then 20% with the current into OUT, ramped
+* to 4% at 800 kHz, then 10% in DC steady state; the loaded points sit inside the duty range that
+* the handshake keeps under load
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
 .param nramp={16*fsel} tduty={nramp*tc+1n}
 .param w0={ten+tstart} tp3={w0+5*tc}
