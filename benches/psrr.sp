@@ -2,7 +2,8 @@ psrr: output against half the power rail before and after a 300 mV rail step
 .param vpwr=3.6 fsel=0 trim=8
 .param fc={400k*(1+fsel)} tc={1/fc}
 .param vstep={vpwr < 4.25 ? 0.3 : -0.3}
-.param ten=2u tstart=20u tsettle=25u
+.param ten=2u tstart=40u tsettle=25u
+* the output offset settles to 0.05 mV about 40 us after enable at ss_cold
 .param wa={ten+tstart} tstep={wa+21*tc}
 .param wb={tstep+tsettle} tend={wb+21.2*tc}
 .csparam wa={wa} wb={wb} tend={tend} vstep={vstep}
