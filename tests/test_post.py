@@ -71,10 +71,6 @@ def test_replica_broken_fails():
         post.replica_r1c1({"time": time})
 
 
-def replica_lines(text, prefix):
-    return [line.split()[3:] for line in text.splitlines() if line.lower().startswith(prefix)]
-
-
 def test_replica_matches_the_first_integrator():
     cell = open(os.path.join(ROOT, "cells", "integrator1.spice")).read()
     harness = open(os.path.join(ROOT, "benches", "channel.inc")).read()
