@@ -25,11 +25,12 @@ build/layout/power_stage.gds: layout/power_stage.py layout/devices.py layout/net
 doc/power_stage_layout.png: build/layout/power_stage.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-# the whole channel at one corner
-sim: logic
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0
-	signoff sim $(SIGNOFF_CONFIG) sine --corner $(CORNER) --samples 0
-	signoff sim $(SIGNOFF_CONFIG) iq --corner $(CORNER) --samples 0
+# the whole channel at one corner; every bench runs, and the worst status is returned
+sim: logic build/layout/power_stage.gds
+	@status=0; for bench in loop sine iq; do \
+	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) --samples 0; \
+	    code=$$?; if [ $$code -gt $$status ]; then status=$$code; fi; \
+	done; exit $$status
 
 # resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
 resistor-sigma:
