@@ -1,6 +1,6 @@
 """Run one bench with its own solver settings and again with reltol 1e-4 on the default solver.
 
-Usage: python3 benches/compare_settings.py BENCH [CORNER] [FSEL]
+Usage: python3 benches/compare_settings.py BENCH [CORNER] [FSEL] [CONFIG]
 
 Both runs go through `signoff sim` at once, on a copy of the configuration in
 build/settings, each in its own run folder, and their figures are printed
@@ -14,7 +14,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "receiver_driver.toml"
 FOLDER = ROOT / "build" / "settings"
 REFERENCE = ".options method=trap reltol=1e-4 sparse"
 
@@ -23,7 +22,7 @@ def bench_entry(config, name):
     for bench in config.get("bench", []):
         if bench["name"] == name:
             return bench
-    raise SystemExit(f"compare_settings: no bench {name} in {CONFIG.relative_to(ROOT)}")
+    raise SystemExit(f"compare_settings: no bench {name} in the configuration")
 
 
 def reference_deck(deck, target):
@@ -72,7 +71,8 @@ def main():
     name = sys.argv[1]
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
     fsel = sys.argv[3] if len(sys.argv) > 3 else "0"
-    config = tomllib.loads(CONFIG.read_text())
+    path = ROOT / (sys.argv[4] if len(sys.argv) > 4 else "signoff/receiver_driver.toml")
+    config = tomllib.loads(path.read_text())
     bench = bench_entry(config, name)
     if "deck" not in bench:
         raise SystemExit(f"compare_settings: bench {name} is a command bench")

@@ -90,6 +90,24 @@ Comparator offset from its output inverter
 Ratio devices drawn with m or nf
    With ``m=`` every copy shared one mismatch draw and the untrimmed triangle sigma came out at 7.7%. With ``nf=`` the kit scales its corner threshold shift with the total width, which gave 3.5% trim steps and 1.2% of up and down mismatch at ss_cold. The ratio devices are repeated single-finger instances, and the untrimmed sigma is 1.7%.
 
+Carrier edge step on V2
+   V2 stepped outward by 88 to 201 mV at each carrier edge and recovered in about 100 ns, because the carrier current reverses at VG2 faster than ota_n can follow through C2, and its output stage (about 122 uS) took the whole step of current. The carrier now has a second pair of up and down sources on the same mirrors, which inject the opposite current into V2 in step with the main pair, so ota_n's output current stays constant across an edge. In preset, with V2 shorted to VG2, the two cancel. The step is 1.4 to 5.3% of the triangle amplitude over the three corners and both carriers (bench ``trim``), at the cost of 11.6 uA at 3.6 V.
+
+Step readout and the time step
+   A sub-nanosecond coupling glitch of the steering switches read 7.2 mV at the trim bench's 1.25 ns step and 4 to 5 mV at 0.1 to 0.25 ns. The comparator cannot follow it (10 to 12 ns delay), so the step is read from V2 averaged over 5 ns.
+
+VCM disturbed at enable
+   During preset ota_p drives VG1 up with V1REF while VPWR ramps, and C1 coupled that into V1, which was held at VCM through a switch. The 100 kOhm VCM divider took C1's charge, so VCM peaked at 0.969 V and was still 19 to 24 mV off when the preset released. V1 is now held at V2, which ota_n holds at VCM, and VCM is within 0.02 mV at release (bench ``ref_settle``, every corner).
+
+V2 preset level
+   The 2 kOhm preset switch across C2 carries the carrier current while the carrier is held, which left V2 about 10 mV high. The switch is four times wider (about 500 Ohm).
+
+Resistor ratio matching
+   The 11-unit legs, R3 and the lower leg of the V1REF divider, set most of the ratio error (ratio sigma 0.101%, 151 uV at OUT a sigma for a 300 mV rail step). Each is now three parallel strings of 33 units, the same resistance at nine times the area, and the ratio sigma is 0.0457%. R1 is unchanged, so its capacitance does not move the loop.
+
+Cell netlists for a bench's own subcircuit
+   Bench ``stab`` instantiates only ``gm_input_core``, for which no cell netlist is supplied, so the deck includes the cell file itself.
+
 Whole channel
 -------------
 
@@ -104,3 +122,21 @@ Output offset
 
 Transconductor output offset, fix
    The offset came from matched devices running at different drain voltages. The NMOS unit that sets the PMOS unit current through the replica sat at 0.45 to 0.99 V against 0.29 V for the follower sinks it is compared with, so each PMOS unit ran 13 to 55 nA high, counted twice. The follower loops added 12 to 17 nA because their loads and followers sat at different voltages and widths. The reference unit now has its own cascode, the PMOS units are low-threshold devices at 0.22 V of drain-source voltage with long replica cascodes, the followers are built from fingers the size of their loads, and the boosters' loads sit near the gates they drive. The systematic offset in block bench ``gm_dc`` is -0.3 nA at tt, -2.9 nA at ss_cold and -0.1 nA at ff_hot. With mismatch (8 samples at tt) its sigma is still 69 nA, shared among five mirrors, which moves the output by about 70 mV a sigma.
+
+R1 C1 of this corner
+   Each corrected output mean used a fixed R1 C1 of 22 us, so at ff_hot (17.4 us) and ss_cold (27.1 us) the charge left on C1 at a window's ends read as an output change, and supply rejection read 51.9 and 59.4 dB. The harness now carries a replica of R1 and C1 from the same kit units, measured in every run (21.99 us at tt, 27.08 us at ss_cold, 17.40 us at ff_hot). Under mismatch the replica draws its own sample, not the channel's.
+
+V1 read at one instant
+   V1 jumps by about 6 mV at every carrier and output edge, so reading it at a single instant at each end of a window made the corrected mean noisy. V1 is now averaged over a quarter period at each end, and OUT is weighted to match, which keeps the charge balance exact.
+
+Damper charged by a DC step
+   A step between DC points charged the 470 nF damper, so load current still flowed when the next window opened and low pulses ran F to D. This was also the cause of the pulses dropped at ss_cold and 400 kHz: the 90% window opened while OUT was still recovering, with 13 to 18 mA flowing into the damper. Every DC point now moves the damper's return with the DC block's, so both start at the point's mean.
+
+Loaded points outside the handshake's range
+   The loaded points at 90% and 10% duty with 0.4 VPWR across the receiver lay outside the duty range that the handshake keeps under load (about 11% to 88.7% at 800 kHz), so they skipped pulses and a short window could hold no edge. They are now at 80% and 20%, and the range itself is reported as ``loop.duty_loaded_pct``.
+
+First power-up in bench startup
+   While OUT floats at the first power-up, the filter's 100 nF charges through the receiver's 1 mH, so the load is still ringing at the first enable. ``startup.pop_mv`` is therefore read at the EN toggle, where the load is at rest.
+
+Idle current read during the filter's ring
+   The filter rings at about 40 kHz after enable, and an idle window starting 17 us after enable read 0.91 mA. The window starts 40 us after enable.

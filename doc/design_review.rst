@@ -118,3 +118,88 @@ Second review
      - The transconductor's local loop and the V1ref/Rc converter loop had no phase margin check.
      - Both loops get a phase margin figure with their real source impedance, held to at least 50 degrees at every corner.
      - Rows ``transconductor_phase_margin`` (``stab.pm_gm_deg``) and ``converter_phase_margin`` (``carrier_dc.pm_car_deg``) of the project's own configuration.
+
+Review of the first circuit
+---------------------------
+
+The whole channel of the first circuit was read cell by cell and rerun at one corner each in instrumented copies. Its findings and the fixes now in the sources are below. Figures in this table come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC1
+     - serious
+     - psrr and loop corrected each window with a fixed R1 C1 of 22 us, where the corner's own is 17.4 us at ff_hot and 27.1 us at ss_cold, so supply rejection read 51.9 and 59.4 dB where the circuit gave over 80 dB.
+     - The harness carries a replica of R1 and C1 built from the same kit units, measured in every run (``loop.r1c1_us``, ``psrr.r1c1_us``), and every corrected mean uses it.
+     - ``tests/test_post.py``, ``test_replica_r1c1``, ``test_loop_gain_needs_this_corners_r1c1``; ``psrr.psrr_db`` at every corner.
+   * - FC2
+     - serious
+     - V2 stepped outward by about 95 mV at each carrier edge, ota_n's output impedance against the carrier current step, so the triangle ratio read 1.6 to 2.2 times high and the comparator's short pulse at 90% duty was made by the step.
+     - The triangle ratio comes from line fits on the ramps. The carrier injects the opposite current into V2 through a second pair of sources on the same mirrors, so ota_n's output current no longer changes at an edge. The step is now 1.4 to 5.3% of the triangle amplitude.
+     - ``tests/test_waveform.py``, ``test_ramp_amplitude_ignores_the_step_at_each_turn``; row ``carrier_edge_step`` (``trim.v2_step_pct``, at most 10%) at every corner; ``tests/test_trim.py`` step tests.
+   * - FC3
+     - serious
+     - The 10% to 90% step charged the 470 nF damper, so load current still flowed when the 90% window opened and low pulses ran F to D. The drops at ss_cold and 400 kHz had the same cause: the window opened while OUT was still recovering from the step.
+     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node.
+     - ``loop.pulses`` at every corner and carrier (row ``one_pulse_per_cycle``).
+   * - FC4
+     - serious
+     - Under load current the handshake caps the duty: a low pulse against current out of OUT runs F to D (141 ns), a high pulse against current into OUT runs B to H.
+     - Bench loop ramps the duty by 1% a cycle toward each end with 0.4 VPWR across the receiver at 800 kHz and reports the range with one pulse a cycle. The loaded points for dead time and through-current sit at 80% and 20%, inside that range. The range was not widened, because shortening D or H opens the race of DR13.
+     - ``loop.duty_loaded_pct`` (reported, in the datasheet); ``tests/test_post.py``, ``test_loaded_limit_on_a_ramp``.
+   * - FC5
+     - serious
+     - The DC block's return fell to 0 V with the battery, so the filter recharged for about 28 cycles after a core-first enable, and settling was judged on the time OUT spent above VPWR/2, against a final value taken from the window's own tail.
+     - The DC block holds its charge through supply events. Settling is judged on the R1 C1-corrected mean of OUT over VPWR, against a steady state taken after the settling window.
+     - ``tests/test_waveform.py``, ``test_slow_ramp_does_not_settle``, ``test_corrected_duties``; ``startup.settle_cycles`` at every corner and carrier.
+   * - FC6
+     - serious
+     - While VPWR ramped up with the core on, no transistor of the high-side driver could conduct, so MP's gate floated and its drive reached 0.53 V while disabled.
+     - A 254 kOhm res_high_po string from MP's gate to PVDD holds the gate at the source below the driver's range, at PVDD/254 kOhm while MP is on (about 7 uA at idle, 3.6 V).
+     - ``startup.off_drive_v`` over both supply orders (row ``disabled_off``); ``ps_timing`` on the extracted core.
+   * - FC7
+     - serious
+     - During preset C1 coupled the rise of VG1 into V1, which was held at VCM, so VCM was 19 to 24 mV off when the preset released after a supply ramp and the loop started off its operating point.
+     - V1 is held at V2, which ota_n holds at VCM, so C1 no longer loads the VCM divider, and the V2 preset switch is four times wider. VCM is within 0.02 mV and V1REF within 0.5 mV at release.
+     - Block bench ``ref_settle`` (rows ``vcm_at_enable``, ``v1ref_at_enable``, ``v2_preset_at_enable``); ``startup.pop_mv`` and ``startup.enable_step_mv`` (reported).
+   * - FC8
+     - serious
+     - OUT reaches PVDD + 0.94 V and -0.72 V in each dead time, so MN's drain injects into the substrate beside the core.
+     - The drawn power stage has guard rings around MP, MN and their drivers, with every substrate tap on VSS.
+     - DRC and LVS of ``signoff/power_stage.toml``.
+   * - FC9
+     - serious
+     - The resistor ratio sigma was 0.089%, and 2 of 80 operating-point samples fell below 60 dB of supply rejection.
+     - R3 and the lower V1REF leg are each three parallel strings of 33 units. Over 80 fixed-seed samples the ratio sigma is 0.0457%, three sigma 206 uV at OUT for a 300 mV step (63.3 dB), worst sample 65.5 dB. R1 and its capacitance are unchanged.
+     - ``make resistor-sigma`` (bench ``resistor_ratio``), recorded in the design notes; row ``supply_rejection_mismatch``.
+   * - FC10
+     - serious
+     - benches/post.py had no tests, and pulses were counted per 100-cycle window.
+     - Known-answer, missing and garbled input tests for every figure of post.py; pulses are counted per carrier period.
+     - ``tests/test_post.py``; ``tests/test_waveform.py``, ``test_pulses_per_period``.
+   * - FC11
+     - serious
+     - The gain-boost loops of gm_input, the preset-mode followers and the handshake's ready time had no check.
+     - Each loop is opened in bench stab at its real load. The power stage's set-or-reset-to-ready time is a figure of ps_timing on the extracted core.
+     - Rows ``folding_booster_phase_margin``, ``sink_booster_phase_margin``, ``preset1_phase_margin``, ``preset2_phase_margin`` and ``power_stage_ready_time`` (at most 25 ns).
+   * - FC12
+     - minor
+     - PGND and VSS returned through 0 Ohm in the harness, trim and stab lacked the comparator's load on V2, and comparator_tran drove its inputs from ideal sources.
+     - 0.2 Ohm on PGND and VSS; trim and stab load V1 and V2 with the comparator, its buffer and wire estimates; comparator_tran drives every input through 8 kOhm, the integrators' closed-loop output impedance at 20 MHz.
+     - The benches themselves.
+   * - FC13
+     - minor
+     - ``make sim`` stopped at the first bench that missed a row.
+     - ``make sim`` runs loop, sine and iq and exits with the worst status. The README gives its time.
+     - The Makefile.
+   * - FC14
+     - minor
+     - A whole-channel run took 2.3 s of CPU a carrier cycle and CI 197 CPU-minutes.
+     - Each whole-channel bench takes the solver settings of a recorded comparison with reltol 1e-4, and every span that no figure needs was cut.
+     - The comparison in the design notes; ``loop.cpu_s_per_cycle``; the CI time in the README.
