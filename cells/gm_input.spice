@@ -93,6 +93,7 @@ xf1 f1 pgs ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xf2 FOLDAMP fold ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
 xfl1 f1 f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
 xfl2 FOLDAMP f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
+xcf FOLDAMP VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF beside the xfo gate sets the loop near 6 MHz, clear of the f1 mirror pole
 
 * output sink
 xpr1 pr1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos unit feeds the nmos replica
