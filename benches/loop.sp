@@ -8,12 +8,14 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 * the handshake keeps under load
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
 .param nramp={16*fsel} tduty={nramp*tc+1n}
+* the ramps drop pulses at their far end, and the loop takes about 35 us to recover from that
+.param trecover={fsel*15u}
 .param w0={ten+tstart} tp3={w0+5*tc}
 .param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
-.param w2={tp2+tsettle} tp4={w2+101*tc}
+.param w2={tp2+tsettle+trecover} tp4={w2+101*tc}
 .param w4={tp4+tload} r4={w4+5*tc} tp1={r4+tduty}
-.param w1={tp1+tsettle} tend={w1+101.2*tc}
-.csparam w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
+.param w1={tp1+tsettle+trecover} tend={w1+101.2*tc}
+.csparam mismatch={MC_MM_SWITCH} w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
 
 * a change of receiver current is driven with four times its voltage for L/R ln(4/3), so that it
 * arrives in one step (L/R is 29 us with the filter and output resistance)
@@ -57,10 +59,17 @@ vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {
 
 .include $ROOT/benches/channel.inc
 
+* dead times scatter by 3 ns from edge to edge under gear at reltol 1e-2, against 0.2 ns at reltol 1e-4
+.options method=trap reltol=1e-3 klu
+
 .save out_pin phase xdut.v1 xdut.v2 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
 + inp_pin inn_pin i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep)
 
 .control
+* a mismatch sample judges only the gain, which gear at reltol 1e-2 holds within 0.006 points
+if $&mismatch > 0
+  option method=gear reltol=1e-2
+end
 set num_threads=1
 tran 0.5n $&tend 0 10n
 rusage time

@@ -140,7 +140,7 @@ CMP, RDY_HI and RDY_LO are each captured in one flop on the falling clock edge, 
 Characteristics
 ---------------
 
-Figures on the schematic (estimated wire loads, no layout), trim code 8 unless the row searches the trim. Run: the CI run of these sources, ``signoff run signoff/receiver_driver.toml``, which leaves its table in ``build/signoff/receiver_driver/spec/table.md``. Each range runs over the three corners, both carriers and the mismatch samples where a row has them.
+Trim code 8 unless the row searches the trim. The power stage is its extracted layout (capacitance only) in every bench, and the rest of the channel is schematic with estimated wire loads. Run: RUN_NAME. Each range runs over the three corners, both carriers and the mismatch samples where a row has them. Rows marked own are rows of the project's configuration beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -152,27 +152,27 @@ Figures on the schematic (estimated wire loads, no layout), trim code 8 unless t
      - Bench
    * - Closed-loop gain error, untrimmed
      - within 2%
-     - -0.84 to -0.34%
-     - ff_hot, 800 kHz
+     - GAIN_RANGE
+     - ff_hot
      - loop
    * - Gain error with mismatch, 4 samples, tt, 400 kHz
      - within 2%
-     - -0.39 to -0.26%
-     - sample 1
+     - GAIN_MM
+     -
      - loop
-   * - Pulses in 100 carrier cycles
+   * - Carrier periods with exactly one pulse, of 100
      - 100
-     - 92 to 100 (not met)
-     - ss_cold, 800 kHz, 90% point
+     - PULSES
+     - PULSES_WORST
      - loop
    * - Dead time, rising edges, with and without load current
      - 30 to 160 ns
-     - 39.6 to 48.1 ns
-     - ff_hot
+     - DT_RISE
+     - ss_cold
      - loop
    * - Dead time, falling edges
      - 30 to 160 ns
-     - 38.2 to 46.3 ns
+     - DT_FALL
      - ff_hot
      - loop
    * - Through-current
@@ -182,77 +182,112 @@ Figures on the schematic (estimated wire loads, no layout), trim code 8 unless t
      - loop
    * - Reference over error triangle
      - at least 2
-     - 4.7 to 6.1
-     - ss_cold, 400 kHz
+     - TRI_RATIO
+     - ss_cold, 800 kHz
      - loop
+   * - Duty range with one pulse a cycle under load, 800 kHz (reported)
+     -
+     - DUTY_LOADED
+     - ss_cold
+     - loop
+   * - Dead time of the drawn core alone, 10% and 90% duty, load each way
+     - 30 to 160 ns
+     - CORE_DT
+     - ff_hot
+     - core
    * - Sine gain error, 5 kHz, half scale, tt
      - within 5%
-     - 0.39%
+     - 0.54%
      -
      - sine
    * - Triangle amplitude error after trim
      - within 10%
-     - -2.1 to +0.3%
+     - -2.0 to +0.4%
      - ss_cold, 800 kHz
      - trim
    * - Triangle amplitude error after trim, 8 mismatch samples
      - within 10%
-     - -0.9 to +1.1%
-     - sample 7
+     - -1.5 to +1.7%
+     - sample 5
      - trim
    * - Triangle amplitude error untrimmed (reported)
      -
-     - -20.3 to +27.6%
+     - -20.3 to +27.8%
      -
+     - trim
+   * - Carrier step on V2 against the triangle amplitude
+     - at most 10% (own row)
+     - 1.4 to 5.3%
+     - tt, 800 kHz
      - trim
    * - DC supply rejection, 300 mV rail step
      - at least 60 dB
-     - 51.9 to 78.1 dB (not met)
+     - 88.4 to 89.1 dB
      - ff_hot
      - psrr
    * - DC supply rejection, 4 mismatch samples
      - at least 60 dB
-     - 60.8 to 79.1 dB
-     - sample 1
+     - 65.6 to 109.6 dB
+     - sample 2
      - psrr
    * - Quiescent current, 1.8 V and 3.6 V rails, idle, tt
      - at most 1.0 mA
-     - 0.467 mA
+     - 0.348 mA
      -
      - iq
    * - Integrator phase margins
      - at least 50 deg
-     - 63.7 to 99.3 deg
+     - 62.2 to 96.0 deg
      - ff_hot
      - stab
-   * - Transconductor local loop phase margin
-     - at least 50 deg
-     - 74.4 to 80.9 deg
-     - ff_hot
+   * - Transconductor loops and boosters, phase margin
+     - at least 50 deg (own rows)
+     - 62.3 to 80.1 deg
+     - tt, folding booster
+     - stab
+   * - Preset followers, phase margin
+     - at least 50 deg (own rows)
+     - 64.4 to 96.3 deg
+     - ff_hot, ota_n
      - stab
    * - Converter phase margin
-     - at least 50 deg
+     - at least 50 deg (own row)
      - 77.5 to 79.7 deg
      - ff_hot
      - carrier_dc
+   * - Set or reset to ready, worst path
+     - at most 25 ns (own row)
+     - 11.4 to 20.0 ns
+     - ss_cold
+     - ps_timing
+   * - VCM, V1REF and V2 at preset release after the supply ramps
+     - 2, 2 and 8 mV (own rows)
+     - 0.02, 0.18 and 4.9 mV
+     - ss_cold
+     - ref_settle
    * - Enable settling
      - at most 20 cycles
-     - 5 to more than 40 (not met)
-     - ss_cold, 800 kHz, core-first ramp
+     - 4 cycles
+     -
      - startup
    * - Highest drive while disabled
      - at most 0.5 V
-     - 0.003 to 0.529 V (not met)
-     - tt, both supplies falling
+     - 0.002 to 0.356 V
+     - ss_cold, both supplies falling
      - startup
    * - Through-current over enable toggles and supply ramps
      - at most 1 mA
      - 0
      -
      - startup
+   * - Largest step of the receiver's 4-cycle mean at an EN toggle (reported)
+     -
+     - POP
+     -
+     - startup
    * - Efficiency at 10 mW into the receiver, 5 kHz, tt (stretch)
      - at least 80%
-     - 70.3%
+     - 69.6% (not met)
      -
      - eff
 
@@ -261,7 +296,7 @@ The quiescent current does not include the logic, which draws nothing in d_cosim
 Block figures
 -------------
 
-Block benches at the three corners, schematic. The stability and converter figures are from the CI run; the others are from one ``signoff sim`` run a bench and corner. The transconductor's output offset with mismatch has a sigma of 69 nA (8 samples at tt), about 70 mV at the output.
+Block benches at the three corners, from RUN_NAME. The transconductor's output offset with mismatch has a sigma of 69 nA (8 samples at tt), about 70 mV at the output.
 
 .. list-table::
    :header-rows: 1
@@ -272,19 +307,24 @@ Block benches at the three corners, schematic. The stability and converter figur
      - ff_hot
      - Bench
    * - First integrator phase margin, 400 / 800 kHz
-     - 71.3 / 72.5 deg
-     - 73.2 / 75.3 deg
-     - 63.7 / 65.1 deg
+     - 70.1 / 71.1 deg
+     - 73.4 / 75.0 deg
+     - 62.2 / 63.6 deg
      - stab
    * - Second integrator phase margin, 400 / 800 kHz
-     - 81.5 / 83.9 deg
-     - 97.2 / 99.3 deg
-     - 65.9 / 69.5 deg
+     - 78.3 / 80.9 deg
+     - 93.7 / 96.0 deg
+     - 63.0 / 66.8 deg
      - stab
-   * - Transconductor local loop phase margin
-     - 77.5 deg
-     - 80.9 deg
-     - 74.4 deg
+   * - Transconductor follower loops, phase margin
+     - 76.6 deg
+     - 80.1 deg
+     - 73.4 deg
+     - stab
+   * - Folding and output-sink boosters, phase margin
+     - 62.3 / 64.2 deg
+     - 67.6 / 69.1 deg
+     - 62.6 / 62.9 deg
      - stab
    * - Transconductance
      - 3.984 uS
@@ -321,45 +361,60 @@ Block benches at the three corners, schematic. The stability and converter figur
      - 79.7 deg
      - 77.5 deg
      - carrier_dc
-   * - Triangle error after trim, 400 / 800 kHz
-     - +0.34 / -0.07%
-     - -1.81 / -2.11% (code 15)
-     - -1.55 / -2.08% (code 1)
+   * - Trim code and triangle error, 400 / 800 kHz
+     - 8: +0.40 / +0.06%
+     - 15: -1.76 / -2.03%
+     - 1: -1.45 / -1.88%
      - trim
    * - Triangle error untrimmed, 400 / 800 kHz
-     - +0.34 / -0.07%
-     - -20.1 / -20.3%
-     - +27.6 / +26.9%
+     - +0.40 / +0.06%
+     - -20.0 / -20.3%
+     - +27.8 / +27.2%
      - trim
-   * - Comparator delay at 0.2 V/us, rise / fall
+   * - Carrier step on V2, 400 / 800 kHz
+     - 2.7 / 4.3 mV
+     - 1.9 / 2.1 mV
+     - 6.8 / 5.0 mV
+     - trim
+   * - Comparator delay at 0.2 V/us through 8 kOhm, rise / fall
      - 12.5 / 10.7 ns
      - 12.5 / 10.7 ns
      - 11.9 / 10.2 ns
      - comparator_tran
    * - Set or reset to ready, high side off / on
-     - 10.3 / 9.8 ns
-     - 12.9 / 13.9 ns
-     - 11.1 / 6.2 ns
+     - 9.6 / 16.1 ns
+     - 12.4 / 20.0 ns
+     - 9.4 / 10.8 ns
      - ps_timing
    * - Set or reset to ready, low side off / on
-     - 6.8 / 7.8 ns
-     - 8.7 / 12.0 ns
-     - 6.8 / 4.9 ns
+     - 7.3 / 10.6 ns
+     - 9.5 / 18.0 ns
+     - 6.8 / 7.0 ns
      - ps_timing
-   * - MP and MN on resistance
-     - 2.11 / 2.19 Ohm
-     - 2.37 / 2.27 Ohm
-     - 1.72 / 1.98 Ohm
+   * - MP and MN on resistance, without strap metal
+     - 2.08 / 2.24 Ohm
+     - 2.30 / 2.29 Ohm
+     - 1.69 / 2.06 Ohm
      - ps_timing
 
 Limits of use
 -------------
 
-With a large load current toward OUT a pulse spans states B to H, nine clocks, which limits the modulation depth at 800 kHz to about 72% under such a load.
+Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from DUTY_LOADED_TEXT. At the 10% point at 800 kHz without load current the shortest pulse the handshake makes is close to the 125 ns that the point needs, and the loop drops a pulse now and then (see the pulses row).
 
-The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.51 V for a 5 us fall with 1 uF on PVDD in bench startup).
+The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
-At ss_cold the trim reaches the end of its range (code 15) and the triangle is still within 2.2% of its target.
+The drawn core is extracted with capacitance only. The metal of MP's and MN's 200 um source and drain straps is not simulated, and is estimated at about 1.2 Ohm in series with MP and 3 Ohm with MN, so the on resistances above are the devices' alone.
+
+The trim reaches the top of its range (code 15) at ss_cold, where the untrimmed triangle is 20% low, and at the crossings of slow transistors with 5.5 V and of fast transistors with high R and C. The bottom code (1) is reached at ff_hot.
+
+Layout
+------
+
+The power stage is drawn by ``layout/power_stage.py`` with klayout.db (42,881 um2). MP is 16 fingers of 200 um and MN 5 fingers of 200 um, each with both gate ends contacted, and MP, MN and their drivers sit in guard rings tied to VSS, which carries every substrate tap. The extracted netlist holds 100 MOSFETs against the schematic's 65, with 5 MIM capacitors and 5 resistors. The picture below is written from the GDS by ``layout/plot.py`` (``make layout``).
+
+.. image:: power_stage_layout.png
+   :width: 500px
 
 Simulation notes
 ----------------

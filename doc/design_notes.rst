@@ -140,3 +140,123 @@ First power-up in bench startup
 
 Idle current read during the filter's ring
    The filter rings at about 40 kHz after enable, and an idle window starting 17 us after enable read 0.91 mA. The window starts 40 us after enable.
+
+Solver settings
+---------------
+
+Each whole-channel bench and bench ``core`` takes the cheapest solver settings whose figures stay within a tenth of each row's margin of a reference run with the default trapezoidal method, reltol 1e-4 and the Sparse solver. Both runs were made at tt and 400 kHz on the extracted core with ``python3 benches/compare_settings.py BENCH tt 0`` (for bench ``core``, with ``signoff/power_stage.toml`` as fourth argument). The other candidates ran from copies of the decks that differ only in their ``.options`` line. The runs were made before the folding booster's 34 fF capacitor was added, which moves no operating point. CPU is the analysis time for each carrier cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Figures against the reference
+     - CPU (s a cycle)
+     - Taken
+   * - loop
+     - reference
+     - gain error -0.387%, rising dead time 47.83 to 49.58 ns, falling 46.11 to 47.68 ns, triangle ratio 3.396, 100 pulses, no through-current
+     - 5.61
+     -
+   * - loop
+     - gear, reltol 1e-2, KLU
+     - gain error -0.382%, rising dead time from 44.65 ns (3.18 ns low), falling from 41.54 ns (4.57 ns low); dead times scatter by 3 ns from edge to edge, against 0.2 ns in the reference
+     - 1.34
+     - no
+   * - loop
+     - gear, reltol 1e-2, KLU, trtol 2
+     - falling dead time from 43.21 ns (2.90 ns low)
+     - 1.96
+     - no
+   * - loop
+     - gear, reltol 3e-3, KLU
+     - rising dead time from 45.46 ns (2.37 ns low), falling from 43.99 ns (2.12 ns low)
+     - 1.67
+     - no
+   * - loop
+     - trapezoidal, reltol 1e-2, KLU
+     - rising dead time from 45.01 ns (2.82 ns low), falling from 43.08 ns (3.03 ns low)
+     - 1.47
+     - no
+   * - loop
+     - trapezoidal, reltol 1e-3, KLU
+     - LOOP_T3_PLACEHOLDER
+     - LOOP_T3_CPU
+     - yes
+   * - psrr
+     - reference
+     - 91.40 dB, offsets 0.248 and 0.256 mV
+     - 5.49
+     -
+   * - psrr
+     - gear, reltol 1e-2, KLU
+     - 66.37 dB
+     - 1.35
+     - no
+   * - psrr
+     - gear, reltol 3e-3, KLU
+     - 81.17 dB
+     - 1.88
+     - no
+   * - psrr
+     - gear, reltol 1e-3, KLU
+     - 98.50 dB
+     -
+     - no
+   * - psrr
+     - trapezoidal, reltol 1e-3, KLU
+     - 94.07 dB (2.67 dB against a tenth of 3.14 dB), offsets 0.251 and 0.257 mV
+     - 2.55
+     - yes
+   * - startup
+     - reference
+     - settling 4 cycles, largest disabled drive 0.147 V, no through-current, enable step 90.57 mV, pop 8.8 to 33.7 mV
+     -
+     -
+   * - startup
+     - gear, reltol 1e-2, KLU
+     - settling 4 cycles, 0.145 V, no through-current, enable step 90.56 mV, pop 6.7 to 33.0 mV
+     -
+     - yes
+   * - startup
+     - gear, reltol 1e-2, KLU, device bypass
+     - no enable reached a steady state
+     -
+     - no
+   * - sine
+     - reference; gear, reltol 1e-2, KLU
+     - gain error 0.386%; 0.532% (0.15 points against a tenth of 0.46)
+     - 6.31; 1.66
+     - gear
+   * - iq
+     - reference; gear, reltol 1e-2, KLU; the same with device bypass
+     - 0.3457 mA; 0.3440 mA; 0.6512 mA
+     -
+     - gear without bypass
+   * - eff
+     - reference; gear, reltol 1e-2, KLU
+     - 69.68%; 69.64%
+     -
+     - gear
+   * - core
+     - reference; gear, reltol 1e-2, KLU
+     - dead time 45.99 to 49.61 ns; 45.33 to 49.67 ns (0.66 ns against a tenth of 1.6 ns)
+     - 2.55; 0.85
+     - gear
+
+Device bypass was tried on the first circuit's loop bench (schematic core, gear, reltol 1e-2, KLU). It halved the CPU again but moved the gain error from -0.390% to -0.561%, more than a tenth of its margin, and it broke the idle current and the start-up settling above, so no bench uses it.
+
+Resistor ratio sigma
+--------------------
+
+``make resistor-sigma`` runs ``signoff sim signoff/receiver_driver.toml resistor_ratio --corner tt --samples 80 -j 2``, an operating point of the bias divider and the R1 and R3 string with OUT at VPWR/2, over 80 fixed-seed mismatch samples. With R3 and the lower V1REF leg as single strings of 11 units the ratio sigma was 0.101% (divider 0.073%, string 0.067%), 151 uV at OUT a sigma for a 300 mV rail step. With each of those legs as three parallel strings of 33 units it is 0.0457% (divider 0.0306%, string 0.0342%), 68.5 uV a sigma. Three sigma is then 206 uV at OUT, 63.3 dB of supply rejection, and the worst of the 80 samples is 159 uV (65.5 dB). R1 is unchanged, so its own capacitance does not move the loop's rows.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs every block bench (stab, trim, ps_timing, gm_dc, ota_ac, carrier_dc, comparator_tran, bias_op, ref_settle) at four crossings of the specification's ranges, with every row of the project's configuration whose figure those benches print: ss transistors at -20 C with VDD 1.98 V and VPWR 5.5 V and high R and C, ff transistors at 85 C with VDD 1.62 V and VPWR 3.0 V and low R and C, ss transistors at -20 C with 1.62 V, 3.0 V and low R and C, and ff transistors at 85 C with 1.98 V, 5.5 V and high R and C. The power stage is its extracted layout.
+
+The first run missed one row. The folding-node booster of the transconductor had 49.07 degrees of phase margin with ff transistors at high R and C, against 50. Its only low-frequency pole was the gate of its cascode (about 150 fF on about 20 MOhm), so its crossover followed the devices' gm, and at that crossing high resistors lifted the folding sources off the edge of triode, raising the loop gain by 2.5 dB into the booster's own mirror pole near 10 MHz. A 34 fF MIM capacitor from the booster's output to VDD now sets its crossover near 6 MHz, and its margin is 60.3 to 69.3 degrees at the three corners and the four crossings.
+
+After that change every bench ran and every row held at the four crossings. The least margins were: integrator 1 phase margin 61.1 degrees (ff at 1.62 V), integrator 2 62.4 degrees (ff at 1.62 V), folding booster 60.3 degrees (ff, high R and C), triangle amplitude -5.9% after trim (ff, high R and C), carrier edge step 5.1% (ff at 1.62 V), ready time 19.6 ns (ff at 1.62 V), V2 at preset release 6.6 mV (ss, low R and C). The trim sits at its top code (15) with ss transistors at 5.5 V and with ff transistors at high R and C, where the untrimmed triangle is 19 to 23% low, and at code 1 with the low-R crossings, where it is 27 to 33% high.

@@ -14,42 +14,41 @@ carousel <--RDY_HI,LO---------------- [ready sensors] <-- gate-source voltage of
 
 ## Results
 
-Figures from the CI run of these sources (`.ci/run` on a clean clone, which calls `signoff run signoff/receiver_driver.toml`), on the schematic with estimated wire loads and no layout, over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
+Figures from the CI run of these sources (`.ci/run` on a clean clone, which calls `signoff run` on `signoff/receiver_driver.toml` and `signoff/power_stage.toml`), over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. The power stage is drawn (`layout/power_stage.py`) and every bench simulates its extracted netlist, with capacitance only. The rest of the channel is schematic with estimated wire loads. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
 
-| Figure | Limit | Result | Met |
-|---|---|---|---|
-| Closed-loop gain error, untrimmed (`loop.gain_err_pct`) | within 2% | -0.84 to -0.34%, with mismatch -0.39 to -0.26% | yes |
-| Pulses in 100 cycles (`loop.pulses`) | 100 | 92 to 100 | no |
-| Dead time, rising and falling (`loop.dt_rise_ns`, `dt_fall_ns`) | 30 to 160 ns | 38.2 to 48.1 ns | yes |
-| Through-current (`loop.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Triangle ratio (`loop.tri_ratio`) | at least 2 | 4.7 to 6.1 | yes |
-| Sine gain at 5 kHz, half scale, tt (`sine.gain_err_pct`) | within 5% | 0.39% | yes |
-| Triangle amplitude after trim (`trim.tri_err_pct`) | within 10% | -2.1 to +1.1% | yes |
-| DC supply rejection (`psrr.psrr_db`) | at least 60 dB | 51.9 to 78.1 dB, with mismatch 60.8 to 79.1 dB | no |
-| Quiescent current, tt (`iq.iq_ma`) | at most 1.0 mA | 0.467 mA | yes |
-| Integrator phase margins (`stab.pm1_deg`, `pm2_deg`) | at least 50 deg | 63.7 to 99.3 deg | yes |
-| Enable settling (`startup.settle_cycles`) | at most 20 cycles | 5 to more than 40 | no |
-| Drive while disabled (`startup.off_drive_v`) | at most 0.5 V | 0.003 to 0.529 V | no |
-| Through-current at enable and supply ramps (`startup.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Efficiency at 10 mW, tt (`eff.eff_pct`, stretch) | at least 80% | 70.3% | no |
-| Logic bench, reset test, slack, route violations | no failure, no unknown, slack 0 or more, no violation | 0, 0, 0.10 ns or more, 0 | yes |
+RESULTS_TABLE
 
-The THD+N and model agreement rows wait for the real-number model. The loop bench takes 2.5 to 3.7 s of CPU per carrier cycle against the 0.9 s budget. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The THD+N and model agreement rows wait for the real-number model. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches at the corners of the specification, with fixed-seed mismatch where a row asks for it, and judges every figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches at the corners of the specification, with fixed-seed mismatch where a row asks for it, checks the drawn power stage's DRC and LVS and extracts it, and judges every figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Besides it: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, the OpenROAD flow in `$FLOW_HOME` with Yosys, the SKY130 kit in `$PDK_ROOT`, Python 3 with NumPy, and pytest, which `.ci/run` installs.
+Besides it: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, the OpenROAD flow in `$FLOW_HOME` with Yosys, KLayout's Python module (`$PYTHON_EXE`) for the layout script, Magic and Netgen for the sign-off's extraction and LVS, the SKY130 kit in `$PDK_ROOT`, Python 3 with NumPy, and pytest, which `.ci/run` installs.
+
+## Set-up
+
+On a machine with the tools above, two commands build everything and run the channel at tt:
+
+```
+python3 -m pip install pytest numpy
+make sim
+```
+
+`make sim` builds the logic and the drawn power stage, then runs benches loop, sine and iq at tt whatever each of them prints, and exits with the worst status. It takes about MAKE_SIM_MINUTES minutes on one core.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic for d_cosim and runs the whole channel at tt (benches loop, sine and iq), printing their figures |
+| `make sim` | builds the logic and the layout and runs the whole channel at tt (benches loop, sine and iq), printing their figures |
+| `CORNER=ss_cold make sim` | the same at another corner |
 | `make test` | the tests that CI runs: the measurement code's unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | compiles the carousel and its d_cosim wrapper |
-| `CORNER=ss_cold make sim` | the same at another corner |
+| `make layout` | draws the power stage into `build/layout/power_stage.gds` and redraws `doc/power_stage_layout.png` from it |
+| `make crossings` | runs every block bench at the four crossings of the specification's ranges (outside CI, about 10 minutes on 2 cores) |
+| `make resistor-sigma` | the resistor ratio over 80 fixed-seed mismatch samples (outside CI) |
+| `python3 benches/compare_settings.py BENCH [CORNER] [FSEL]` | runs a bench with its solver settings and again with reltol 1e-4 on the default solver |
 
 CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make test`.
 
@@ -59,10 +58,11 @@ CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make t
 |---|---|
 | `cells/` | one block a file: `gm_input`, `ota_p`, `ota_n`, `integrator1`, `integrator2`, `carrier`, `comparator`, `bias`, `level_shifter`, `driver_hi`, `driver_lo`, `ready_hi`, `ready_lo`, `power_stage`, and the top `receiver_driver` |
 | `rtl/` | `carousel.sv` |
-| `benches/` | whole-channel decks (`loop`, `sine`, `psrr`, `iq`, `eff`, `startup`) on the shared harness `channel.inc`, their measurement code (`waveform.py`, `post.py`), the stability bench `stab`, the trim search `trim.py`, block benches in `blocks/`, and the logic's bench and d_cosim wrapper in `logic/` |
+| `layout/` | the klayout.db script that draws the power stage, its device and net readers, and the script of its picture |
+| `benches/` | whole-channel decks (`loop`, `sine`, `psrr`, `iq`, `eff`, `startup`) on the shared harness `channel.inc`, their measurement code (`waveform.py`, `post.py`), the drawn core's bench `core`, the stability bench `stab`, the trim search `trim.py`, block benches in `blocks/`, the crossings and settings scripts, and the logic's bench and d_cosim wrapper in `logic/` |
 | `flow/` | the OpenROAD flow script for the carousel and its timing readout |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
-| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst` |
+| `signoff/` | the configurations of the channel and of the drawn core, the copies of the locked limits, and `pending` |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and the layout's picture |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 
-The CI run takes 28 minutes on this machine (8 cores) and 197 minutes of CPU, so a machine with 2 cores would need about 100 minutes, close to CI's limit of two hours. That is the cost of the CPU time per carrier cycle above.
+CI_TIME_SENTENCE
