@@ -70,16 +70,10 @@ def core(folder):
 
 def main():
     try:
-        figures = core(os.environ["SIGNOFF_DIR"])
-        for name, values in figures.items():
-            for value in values:
-                wf.finite(name, value)
+        wf.report(core(os.environ["SIGNOFF_DIR"]))
     except (KeyError, ValueError, OSError, wf.MeasureError) as error:
         print(f"core_post: {error}", file=sys.stderr)
         return 1
-    for name, values in figures.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -301,16 +301,10 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         vpwr = float(os.environ["SIGNOFF_VPWR"])
         fsel = int(float(os.environ.get("SIGNOFF_FSEL", "0")))
-        figures = bench(folder, vpwr, fsel)
-        for name, values in figures.items():
-            for value in values:
-                wf.finite(name, value)
+        wf.report(bench(folder, vpwr, fsel))
     except (IndexError, KeyError, ValueError, wf.MeasureError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name, values in figures.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
     return 0
 
 

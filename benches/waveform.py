@@ -394,3 +394,13 @@ def finite(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
     return value
+
+
+def report(figures):
+    """Print every figure as 'name = value', once all of them are finite numbers."""
+    for name, values in figures.items():
+        for value in values:
+            finite(name, value)
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")

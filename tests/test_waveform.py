@@ -384,3 +384,11 @@ def test_fundamental_ignores_carrier_and_offset():
     assert wf.fundamental(time, 2 * value, 5e3, 200e-6, 400e-6) == pytest.approx(1.8, rel=1e-3)
     with pytest.raises(wf.MeasureError):
         wf.fundamental(time, value, 5e3, 200e-6, 350e-6)
+
+
+def test_report_prints_nothing_when_one_figure_is_not_a_number(capsys):
+    wf.report({"gain_err_pct": [-0.4], "pulses": [100, 99]})
+    assert capsys.readouterr().out == "gain_err_pct = -0.4\npulses = 100\npulses = 99\n"
+    with pytest.raises(wf.MeasureError):
+        wf.report({"gain_err_pct": [-0.4], "pulses": [float("nan")]})
+    assert capsys.readouterr().out == ""
