@@ -260,3 +260,6 @@ Crossings of the ranges
 The first run missed one row. The folding-node booster of the transconductor had 49.07 degrees of phase margin with ff transistors at high R and C, against 50. Its only low-frequency pole was the gate of its cascode (about 150 fF on about 20 MOhm), so its crossover followed the devices' gm, and at that crossing high resistors lifted the folding sources off the edge of triode, raising the loop gain by 2.5 dB into the booster's own mirror pole near 10 MHz. A 34 fF MIM capacitor from the booster's output to VDD now sets its crossover near 6 MHz, and its margin is 60.3 to 69.3 degrees at the three corners and the four crossings.
 
 After that change every bench ran and every row held at the four crossings. The least margins were: integrator 1 phase margin 61.1 degrees (ff at 1.62 V), integrator 2 62.4 degrees (ff at 1.62 V), folding booster 60.3 degrees (ff, high R and C), triangle amplitude -5.9% after trim (ff, high R and C), carrier edge step 5.1% (ff at 1.62 V), ready time 19.6 ns (ff at 1.62 V), V2 at preset release 6.6 mV (ss, low R and C). The trim sits at its top code (15) with ss transistors at 5.5 V and with ff transistors at high R and C, where the untrimmed triangle is 19 to 23% low, and at code 1 with the low-R crossings, where it is 27 to 33% high.
+
+Pulses dropped after the duty ramps
+   At 800 kHz the 10% window opened 25 us after the ramp toward 4% duty, where the handshake cannot make the pulse and drops it. The loop was still recovering then (duty 12 to 14% in the ten periods before the window), and two or three periods near the start of the window held no pulse (98 or 99 of 100 at every corner), while the rest of the window held one in each. A comparator crossing of under 1 mV above V1 was too short for the capture flop. The DC windows after the ramps now open 15 us later, and every window holds 100 (bench loop at 800 kHz at tt, ss_cold and ff_hot).

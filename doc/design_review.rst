@@ -146,7 +146,7 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC3
      - serious
      - The 10% to 90% step charged the 470 nF damper, so load current still flowed when the 90% window opened and low pulses ran F to D. The drops at ss_cold and 400 kHz had the same cause: the window opened while OUT was still recovering from the step.
-     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node.
+     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node. At 800 kHz the DC windows open 40 us after the duty ramps toward full scale, which drop pulses at their far end and leave the loop about 35 us to recover.
      - ``loop.pulses`` at every corner and carrier (row ``one_pulse_per_cycle``).
    * - FC4
      - serious
