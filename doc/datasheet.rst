@@ -140,7 +140,7 @@ CMP, RDY_HI and RDY_LO are each captured in one flop on the falling clock edge, 
 Characteristics
 ---------------
 
-Trim code 8 unless the row searches the trim. The power stage is its extracted layout (capacitance only) in every bench, and the rest of the channel is schematic with estimated wire loads. Run: RUN_NAME. Each range runs over the three corners, both carriers and the mismatch samples where a row has them. Rows marked own are rows of the project's configuration beside the specification's.
+Trim code 8 unless the row searches the trim. The power stage is its extracted layout (capacitance only) in every bench, and the rest of the channel is schematic with estimated wire loads. Run: the CI run of these sources (``.ci/run``, which calls ``signoff run`` on ``signoff/receiver_driver.toml`` and ``signoff/power_stage.toml`` and leaves their tables in ``build/signoff/NAME/spec/table.md``). Each range runs over the three corners, both carriers and the mismatch samples where a row has them. Rows marked own are rows of the project's configuration beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -152,27 +152,27 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - Bench
    * - Closed-loop gain error, untrimmed
      - within 2%
-     - GAIN_RANGE
+     - -0.74 to -0.37%
      - ff_hot
      - loop
    * - Gain error with mismatch, 4 samples, tt, 400 kHz
      - within 2%
-     - GAIN_MM
+     - -0.54 to -0.23%
      -
      - loop
    * - Carrier periods with exactly one pulse, of 100
      - 100
-     - PULSES
-     - PULSES_WORST
+     - 100
+     -
      - loop
    * - Dead time, rising edges, with and without load current
      - 30 to 160 ns
-     - DT_RISE
+     - 42.8 to 55.1 ns
      - ss_cold
      - loop
    * - Dead time, falling edges
      - 30 to 160 ns
-     - DT_FALL
+     - 40.6 to 53.2 ns
      - ff_hot
      - loop
    * - Through-current
@@ -182,17 +182,17 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - loop
    * - Reference over error triangle
      - at least 2
-     - TRI_RATIO
+     - 3.27 to 3.47
      - ss_cold, 800 kHz
      - loop
    * - Duty range with one pulse a cycle under load, 800 kHz (reported)
      -
-     - DUTY_LOADED
+     - 11.2 to 88.5% (13.7 to 87.7% at ss_cold)
      - ss_cold
      - loop
    * - Dead time of the drawn core alone, 10% and 90% duty, load each way
      - 30 to 160 ns
-     - CORE_DT
+     - 40.9 to 54.7 ns
      - ff_hot
      - core
    * - Sine gain error, 5 kHz, half scale, tt
@@ -282,7 +282,7 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - startup
    * - Largest step of the receiver's 4-cycle mean at an EN toggle (reported)
      -
-     - POP
+     - 22.5 to 52.5 mV at enable, 6.1 to 23.8 mV at disable
      -
      - startup
    * - Efficiency at 10 mW into the receiver, 5 kHz, tt (stretch)
@@ -296,7 +296,7 @@ The quiescent current does not include the logic, which draws nothing in d_cosim
 Block figures
 -------------
 
-Block benches at the three corners, from RUN_NAME. The transconductor's output offset with mismatch has a sigma of 69 nA (8 samples at tt), about 70 mV at the output.
+Block benches at the three corners. The stability, converter, trim and ready-time figures are from the CI run; the others are from one ``signoff sim`` run a bench at the three corners on the same sources, because CI runs only the benches that a row uses. The transconductor's output offset with mismatch has a sigma of 69 nA (8 samples at tt), about 70 mV at the output.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ Block benches at the three corners, from RUN_NAME. The transconductor's output o
 Limits of use
 -------------
 
-Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from DUTY_LOADED_TEXT. At the 10% point at 800 kHz without load current the shortest pulse the handshake makes is close to the 125 ns that the point needs, and the loop drops a pulse now and then (see the pulses row).
+Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. Near full scale the handshake's shortest pulse is reached without load current too. In mismatch sample 2 of the CI run the transconductor's offset put the 90% point at 92.6% duty at 400 kHz, and one period of the 100 held no pulse there.
 
 The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
@@ -419,4 +419,4 @@ The power stage is drawn by ``layout/power_stage.py`` with klayout.db (42,881 um
 Simulation notes
 ----------------
 
-The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.
+The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. The whole-channel benches run with the gear method at reltol 1e-2 and the KLU solver, except loop and psrr, which run the trapezoidal method at reltol 1e-3 because the dead times and the supply rejection need it. Each choice comes from a comparison with reltol 1e-4 kept in the design notes. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.

@@ -144,7 +144,7 @@ Idle current read during the filter's ring
 Solver settings
 ---------------
 
-Each whole-channel bench and bench ``core`` takes the cheapest solver settings whose figures stay within a tenth of each row's margin of a reference run with the default trapezoidal method, reltol 1e-4 and the Sparse solver. Both runs were made at tt and 400 kHz on the extracted core with ``python3 benches/compare_settings.py BENCH tt 0`` (for bench ``core``, with ``signoff/power_stage.toml`` as fourth argument). The other candidates ran from copies of the decks that differ only in their ``.options`` line. The runs were made before the folding booster's 34 fF capacitor was added, which moves no operating point. CPU is the analysis time for each carrier cycle.
+Each whole-channel bench and bench ``core`` takes the cheapest solver settings whose figures stay within a tenth of each row's margin of a reference run with the default trapezoidal method, reltol 1e-4 and the Sparse solver. Both runs were made at tt and 400 kHz on the extracted core with ``python3 benches/compare_settings.py BENCH tt 0`` (for bench ``core``, with ``signoff/power_stage.toml`` as fourth argument). The other candidates ran from copies of the decks that differ only in their ``.options`` line. The runs were made before the folding booster's 34 fF capacitor was added, which moves no operating point, except the taken loop settings' run, which is the CI run at tt. CPU is the analysis time for each carrier cycle.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ Each whole-channel bench and bench ``core`` takes the cheapest solver settings w
      - no
    * - loop
      - trapezoidal, reltol 1e-3, KLU
-     - LOOP_T3_PLACEHOLDER
-     - LOOP_T3_CPU
+     - gain error -0.384%, rising dead time 47.71 to 50.01 ns, falling 44.72 to 47.82 ns, triangle ratio 3.395, 100 pulses, no through-current (the CI run at tt, with the folding booster's capacitor)
+     - 2.96
      - yes
    * - psrr
      - reference
