@@ -245,6 +245,8 @@ Each whole-channel bench and bench ``core`` takes the cheapest solver settings w
      - 2.55; 0.85
      - gear
 
+In a mismatch sample bench loop switches to gear at reltol 1e-2, because only the gain row has samples and gear holds the gain within 0.006 points of the reference. The dead times that such a sample prints are not judged by any row. In the CI run this took a sample from about 3.0 to 1.7 s of CPU a carrier cycle.
+
 Device bypass was tried on the first circuit's loop bench (schematic core, gear, reltol 1e-2, KLU). It halved the CPU again but moved the gain error from -0.390% to -0.561%, more than a tenth of its margin, and it broke the idle current and the start-up settling above, so no bench uses it.
 
 Resistor ratio sigma
