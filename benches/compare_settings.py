@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from config_copy import cells_and_settings, table
+
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "settings"
 REFERENCE = ".options method=trap reltol=1e-4 sparse"
@@ -33,26 +35,13 @@ def reference_deck(deck, target):
     target.write_text(text.replace("\n.control", f"\n{REFERENCE}\n.control", 1))
 
 
-def toml_value(value):
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return repr(value)
-
-
 def write_config(config, bench, deck_copy):
-    lines = [f'include = "{config["include"]}"', "", "[library]"]
-    lines += [f"{key} = {toml_value(value)}" for key, value in config["library"].items()]
-    for cell in config.get("cell", []):
-        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
-    for table in ("models", "spice"):
-        if table in config:
-            lines += ["", f"[{table}]"] + [f"{key} = {toml_value(value)}" for key, value in config[table].items()]
+    lines = [f'include = "{config["include"]}"', ""] + cells_and_settings(config)
     for name, deck in ((bench["name"], bench["deck"]), (bench["name"] + "_reference", str(deck_copy.relative_to(ROOT)))):
-        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', "minutes = 120"]
+        entries = {"name": name, "deck": deck, "minutes": 120}
         if "post" in bench:
-            lines.append(f'post = "{bench["post"]}"')
+            entries["post"] = bench["post"]
+        lines += table("[[bench]]", entries)
     path = FOLDER / f"{bench['name']}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from config_copy import cells_and_settings, table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "receiver_driver.toml"
 FOLDER = ROOT / "build" / "crossings"
@@ -29,22 +31,6 @@ CORNERS = [
 ]
 
 
-def value(item):
-    if isinstance(item, str):
-        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, list):
-        return "[" + ", ".join(value(entry) for entry in item) + "]"
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return repr(item)
-
-
-def table(header, entries):
-    return [header] + [f"{key} = {value(entry)}" for key, entry in entries.items()] + [""]
-
-
 def write_config():
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
@@ -56,11 +42,7 @@ def write_config():
     lines = ['name = "crossings"', f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', ""]
     for corner in CORNERS:
         lines += table("[[corner]]", corner)
-    lines += table("[library]", config["library"])
-    for cell in config.get("cell", []):
-        lines += table("[[cell]]", cell)
-    lines += table("[models]", config["models"])
-    lines += table("[spice]", config["spice"])
+    lines += cells_and_settings(config)
     for bench in benches:
         lines += table("[[bench]]", bench)
 

@@ -131,16 +131,17 @@ def loop(folder, vpwr, fsel):
     return figures
 
 
-def period_pulses(time, out, vpwr, edges, start, periods):
+def window_edges(edges, start, periods):
     first, _ = wf.carrier_window(edges, start, periods)
-    periods_edges = edges[edges >= first][: periods + 1]
-    return wf.pulses_per_period(time, out, *edge_levels(vpwr), periods_edges)
+    return edges[edges >= first][: periods + 1]
+
+
+def period_pulses(time, out, vpwr, edges, start, periods):
+    return wf.pulses_per_period(time, out, *edge_levels(vpwr), window_edges(edges, start, periods))
 
 
 def loaded_limit(time, out, vpwr, edges, window, direction):
-    start, periods = window
-    first, _ = wf.carrier_window(edges, start, periods)
-    ramp_edges = edges[edges >= first][: periods + 1]
+    ramp_edges = window_edges(edges, *window)
     counts = wf.pulses_per_period(time, out, *edge_levels(vpwr), ramp_edges)
     return wf.limit_duty(wf.duties(time, out, vpwr / 2, ramp_edges), counts, direction)
 
