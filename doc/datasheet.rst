@@ -400,7 +400,7 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
 Limits of use
 -------------
 
-Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. Near full scale the handshake's shortest pulse is reached without load current too. In mismatch sample 2 of the CI run the transconductor's offset put the 90% point at 92.6% duty at 400 kHz, and one period of the 100 held no pulse there.
+Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. After the input has driven the loop beyond that range, where pulses are dropped, the loop takes about 35 us at 800 kHz to recover, and it can drop a pulse on the way (bench loop, the spans after its duty ramps). Near full scale the handshake's shortest pulse is reached without load current too. In mismatch sample 2 of the CI run the transconductor's offset put the 90% point at 92.6% duty at 400 kHz, and one period of the 100 held no pulse there.
 
 The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
