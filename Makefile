@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout sim test unit signoff resistor-sigma crossings clean
+.PHONY: all logic layout extracted sim test unit signoff resistor-sigma crossings clean
 
 all: logic
 
@@ -25,8 +25,15 @@ build/layout/power_stage.gds: layout/power_stage.py layout/devices.py layout/net
 doc/power_stage_layout.png: build/layout/power_stage.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
+# the extracted core for the whole channel, its parallel fingers merged
+extracted: build/extracted/power_stage_merged.spice
+
+build/extracted/power_stage_merged.spice: build/layout/power_stage.gds layout/core_extract.toml layout/merge_parallel.py
+	signoff extract layout/core_extract.toml power_stage
+	$(PYTHON) layout/merge_parallel.py build/extracted/power_stage.spice $@
+
 # the whole channel at one corner; every bench runs, and the worst status is returned
-sim: logic build/layout/power_stage.gds
+sim: logic build/extracted/power_stage_merged.spice
 	@status=0; for bench in loop sine iq; do \
 	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) --samples 0; \
 	    code=$$?; if [ $$code -gt $$status ]; then status=$$code; fi; \
@@ -37,13 +44,13 @@ resistor-sigma:
 	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80 -j 2
 
 # block benches at the crossings of the ranges, outside CI
-crossings: logic build/layout/power_stage.gds
+crossings: logic build/extracted/power_stage_merged.spice
 	$(PYTHON) benches/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic build/layout/power_stage.gds
+signoff: logic build/extracted/power_stage_merged.spice
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
