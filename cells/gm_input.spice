@@ -3,7 +3,7 @@
 * bias
 xref IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA reference diode, low vt for headroom
 xpb vci IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the nmos reference
-xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, 2 uA, large and normal vt for matching
+xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ nmos unit, 2 uA, large and normal vt for matching
 xri_1 vci rin1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ sink cascode gate 0.3 V above nb
 xri_2 rin1 rin2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xri_3 rin2 rin3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
@@ -39,82 +39,98 @@ xrq_3 rqn2 rqn3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrq_4 rqn3 rqn4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrq_5 rqn4 rqn5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrq_6 rqn5 vcq VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xpcs vcq nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA through the chain
+xpcs vcq nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA through the chain
 
 * positive side
-xtailp tp nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA tail
-xfbp dp FBP tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt for the 0.55 V low end
-xinp xp INP tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt for the 0.55 V low end
-xrl_1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ drop matches the folding node
-xrl_2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xrl_3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xrl_4 rl3 rl4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xrl_5a rl4 lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel
-xrl_5b rl4 lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel
-xldp dp dp lp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
-xlop xp dp lp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
+xtailp tp nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA tail
+xfbp dp FBP tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
+xinp xp INP tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
+xrl_a VDD lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel, with a load string drops as the folding node
+xrl_b VDD lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel
+xrld_1 lp rld1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ own string for each load degenerates it
+xrld_2 rld1 rld2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_3 rld2 rld3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_4 rld3 rld4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_5 rld4 rld5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_6 rld5 rld6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_7 rld6 rld7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrld_8 rld7 lpd VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_1 lp rlo1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_2 rlo1 rlo2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_3 rlo2 rlo3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_4 rlo3 rlo4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_5 rlo4 rlo5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_6 rlo5 rlo6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_7 rlo6 rlo7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xrlo_8 rlo7 lpo VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xldp dp dp lpd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
+xlop xp dp lpo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
 xmp APP xp fold VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four load fingers, sources from the folding node
-xsp1 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA sink, two units
-xsp2 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA sink, two units
+xsp1 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
+xsp2 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
 xscp APP vci zp VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, 0.1% gm error needs 250M, fingers as xprc0
 xcmp APP cp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF miller, about 2 MHz loop
-xrzp cp xp VSS sky130_fd_pr__res_high_po w=1 l=35 $ 12k zero keeps 60 degrees
+xrzp cp xp VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees with the larger input pair
 
 * negative side
-xtailn tn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA tail
-xfbn dn FBN tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt for the 0.55 V low end
-xinn xn INN tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt for the 0.55 V low end
-xldn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xlon xn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xmn APN xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four load fingers, so xn sits at dn
-xsn1 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA sink, two units
-xsn2 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA sink, two units
+xtailn tn nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA tail
+xfbn dn FBN tn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
+xinn xn INN tn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
+xldn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
+xlon xn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
+xmn APN xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four load fingers, so xn sits at dn
+xsn1 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
+xsn2 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
 xscn APN vci zn VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, 0.1% gm error needs 250M, fingers as xprc0
 xcmn APN cn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF miller, about 2 MHz loop
-xrzn cn xn VSS sky130_fd_pr__res_high_po w=1 l=35 $ 12k zero keeps 60 degrees
+xrzn cn xn VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees with the larger input pair
 
 * folding source
 * every unit compared with a replica is held at the replica's vds, because 10 mv of
 * difference moves the output offset by several na
-xprc0 pg vci prz VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds xprs at the follower sink drain voltage
-xprs prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nmos unit into the pmos replica
-xprc pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode
-xprb pgs pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos unit, low vt leaves pg room for xprc0
-xif1 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
-xif2 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
-xif3 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
-xif4 fold pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA folding source, four units
+xprc0 pg vci prz VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds the replica units at the follower sink drain voltage
+xprs1 prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ two nmos units into two pmos units, which halves the share of each
+xprs2 prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ second unit
+xprc1 pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode, one per unit
+xprc2 pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ second unit
+xprb1 pgs pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ pmos unit
+xprb2 pgs pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ second unit
+xif1 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
+xif2 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
+xif3 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
+xif4 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
 xfo fq FOLDGATE fold VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ boosted cascode, weak inversion
 xfq IOUT vcq fq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ second cascode for output resistance
 
 * folding node booster
-xft ft nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
+xft ft nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA tail
 xf1 f1 pgs ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
 xf2 FOLDAMP fold ft VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ normal vt leaves room under fgate
-xfl1 f1 f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
-xfl2 FOLDAMP f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the fgate level
-xcf FOLDAMP VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF beside the xfo gate sets the loop near 6 MHz, clear of the f1 mirror pole
+xfl1 f1 f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load sits near the fgate level
+xfl2 FOLDAMP f1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load sits near the fgate level
+xcf FOLDAMP VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ beside the xfo gate, sets the loop below the folding node pole
 
 * output sink
-xpr1 pr1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos unit feeds the nmos replica
+xpr1 pr1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ pmos unit feeds the nmos replica
 xprq1 mg vcp pr1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode
-xpr2 pr2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos unit feeds the nmos replica
+xpr2 pr2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ pmos unit feeds the nmos replica
 xprq2 mg vcp pr2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode
 xmgc1 mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica cascode
-xmgb1 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica unit, normal vt for matching
+xmgb1 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ replica unit, normal vt for matching
 xmgc2 mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica cascode
-xmgb2 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica unit, normal vt for matching
-xmob1 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA sink, two units
+xmgb2 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ replica unit, normal vt for matching
+xmob1 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 4 uA sink, two units, wide for weak inversion at 0.15 V
 xmoc1 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
-xmob2 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA sink, two units
+xmob2 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 4 uA sink, two units
 xmoc2 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
 
 * sink booster
 xbt bt IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA tail
-xb1 b1 mgs bt VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal vt leaves room under boost
-xb2 SINKAMP mos bt VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ normal vt leaves room under boost
+xb1 b1 mgs bt VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ normal vt leaves room under boost
+xb2 SINKAMP mos bt VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ normal vt leaves room under boost
 xbl1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the boost level
 xbl2 SINKAMP b1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load sits near the boost level
+xcs SINKAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ beside the xmoc gates, sets the loop below the sink node pole
 
 * degeneration
 xre_1 APP ren1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ R_E, ten units
