@@ -66,8 +66,7 @@ xrlo_8 rlo7 lpo VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xldp dp dp lpd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
 xlop xp dp lpo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
 xmp APP xp fold VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four load fingers, sources from the folding node
-xsp1 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
-xsp2 zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
+xsp zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 mult=2 m=2 $ 4 uA sink, two units
 xscp APP vci zp VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, 0.1% gm error needs 250M, fingers as xprc0
 xcmp APP cp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF miller, about 2 MHz loop
 xrzp cp xp VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees with the larger input pair
@@ -79,8 +78,7 @@ xinn xn INN tn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58
 xldn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
 xlon xn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
 xmn APN xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four load fingers, so xn sits at dn
-xsn1 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
-xsn2 zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 uA sink, two units
+xsn zn nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 mult=2 m=2 $ 4 uA sink, two units
 xscn APN vci zn VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, 0.1% gm error needs 250M, fingers as xprc0
 xcmn APN cn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF miller, about 2 MHz loop
 xrzn cn xn VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees with the larger input pair
@@ -89,16 +87,10 @@ xrzn cn xn VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees wi
 * every unit compared with a replica is held at the replica's vds, because 10 mv of
 * difference moves the output offset by several na
 xprc0 pg vci prz VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds the replica units at the follower sink drain voltage
-xprs1 prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ two nmos units into two pmos units, which halves the share of each
-xprs2 prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ second unit
-xprc1 pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode, one per unit
-xprc2 pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ second unit
-xprb1 pgs pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ pmos unit
-xprb2 pgs pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ second unit
-xif1 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
-xif2 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
-xif3 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
-xif4 fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ 8 uA folding source, four units, regular vt and long for matching
+xprs prz nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 mult=2 m=2 $ two nmos units into two pmos units, which halves the share of each
+xprc pg vcp pgs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 mult=2 m=2 $ replica cascode, one per unit
+xprb pgs pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 mult=2 m=2 $ pmos unit
+xif fold pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 mult=4 m=4 $ 8 uA folding source, four units, regular vt and long for matching
 xfo fq FOLDGATE fold VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ boosted cascode, weak inversion
 xfq IOUT vcq fq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ second cascode for output resistance
 
@@ -115,14 +107,10 @@ xpr1 pr1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=
 xprq1 mg vcp pr1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode
 xpr2 pr2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7 $ pmos unit feeds the nmos replica
 xprq2 mg vcp pr2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ replica cascode
-xmgc1 mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica cascode
-xmgb1 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ replica unit, normal vt for matching
-xmgc2 mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica cascode
-xmgb2 mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ replica unit, normal vt for matching
-xmob1 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 4 uA sink, two units, wide for weak inversion at 0.15 V
-xmoc1 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
-xmob2 mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ 4 uA sink, two units
-xmoc2 IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ boosted cascode, low vt for 0.32 V
+xmgc mg vcn mgs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ replica cascode
+xmgb mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 mult=2 m=2 $ replica unit, normal vt for matching
+xmob mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 mult=2 m=2 $ 4 uA sink, two units, wide for weak inversion at 0.15 V
+xmoc IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ boosted cascode, low vt for 0.32 V
 
 * sink booster
 xbt bt IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA tail
