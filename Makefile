@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout extracted sim test unit signoff resistor-sigma crossings clean
+.PHONY: all logic layout extracted sim test unit signoff resistor-sigma offset-sigma crossings clean
 
 all: logic
 
@@ -42,6 +42,10 @@ sim: logic build/extracted/power_stage_merged.spice
 # resistor ratio sigma from 80 fixed-seed mismatch samples, outside CI
 resistor-sigma:
 	signoff sim $(SIGNOFF_CONFIG) resistor_ratio --corner tt --samples 80 -j 2
+
+# transconductor offset sigma from 40 fixed-seed mismatch samples, outside CI
+offset-sigma:
+	$(PYTHON) benches/blocks/offset_sigma.py 40
 
 # block benches at the crossings of the ranges, outside CI
 crossings: logic build/extracted/power_stage_merged.spice

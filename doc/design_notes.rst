@@ -121,7 +121,13 @@ Output offset
    The transconductor's output offset current, about 80 nA at tt, moves the output by -79 mV through R1. The 10% test point then sits at 7.9% duty, where a pulse at 800 kHz (99 ns) is at the shortest the handshake can make, and pulses are dropped.
 
 Transconductor output offset, fix
-   The offset came from matched devices running at different drain voltages. The NMOS unit that sets the PMOS unit current through the replica sat at 0.45 to 0.99 V against 0.29 V for the follower sinks it is compared with, so each PMOS unit ran 13 to 55 nA high, counted twice. The follower loops added 12 to 17 nA because their loads and followers sat at different voltages and widths. The reference unit now has its own cascode, the PMOS units are low-threshold devices at 0.22 V of drain-source voltage with long replica cascodes, the followers are built from fingers the size of their loads, and the boosters' loads sit near the gates they drive. The systematic offset in block bench ``gm_dc`` is -0.3 nA at tt, -2.9 nA at ss_cold and -0.1 nA at ff_hot. With mismatch (8 samples at tt) its sigma is still 69 nA, shared among five mirrors, which moves the output by about 70 mV a sigma.
+   The offset came from matched devices running at different drain voltages. The NMOS unit that sets the PMOS unit current through the replica sat at 0.45 to 0.99 V against 0.29 V for the follower sinks it is compared with, so each PMOS unit ran 13 to 55 nA high, counted twice. The follower loops added 12 to 17 nA because their loads and followers sat at different voltages and widths. The reference unit now has its own cascode, the PMOS units sit at 0.22 V of drain-source voltage with long replica cascodes, the followers are built from fingers the size of their loads, and the boosters' loads sit near the gates they drive. The systematic offset in block bench ``gm_dc`` is 0.7 nA at tt, -0.8 nA at ss_cold and 1.7 nA at ff_hot.
+
+Transconductor offset from mismatch
+   With the systematic offset gone, mismatch still gave 85.7 nA of sigma over 40 samples at tt (about 70 mV at OUT a sigma), and in the loop's mismatch samples a part at three sigma held no pulse in some periods at the 90% point. The shares were found by putting a threshold shift on each device in turn, weighted by the kit's mismatch constant over the root of its area. The largest went to the low-threshold PMOS units (folding sources, replica units and the sink feeds), whose kit constant is 10.9 mV um against 5.86 for the regular-threshold PMOS. These units are now regular-threshold devices of w = 96 um, l = 16 um, the replica reference is two NMOS units into two PMOS units, the NMOS reference family and the output sinks are larger and kept in weak inversion at their 0.15 V drain voltage, and the positive input loads each have their own degeneration string. ``python3 benches/blocks/offset_sigma.py 40`` (40 fixed-seed samples of ``gm_dc`` at tt) gives a sigma of 17.1 nA, a fifth of before. The quiescent current rises by 1.9 uA.
+
+Booster loops loaded by long current sources
+   The first larger current sources ran just above their saturation voltage (sinks of w = 24 um, l = 20 um at 0.15 V, PMOS units of l = 16 to 20 um at 0.22 V), which put 0.3 to 0.8 pF of gate-drain capacitance on the folding and sink nodes and cut the booster margins to 7 and 15 degrees at tt. The sinks are now wide enough to stay in weak inversion, and both boosters are slower (34 fF became a 12 um square MIM on FOLDAMP, and a 10 um square MIM sits on SINKAMP), so they cross near 2 to 3 MHz. Degenerating the negative follower's source cut that loop to 45 degrees, so the negative side uses larger loads and no resistors. Regular-threshold booster loads could not reach the folding gate level (116 to 153 nA of systematic offset), so they stay low-threshold. The larger input pairs cost 13 degrees of the transconductor's margin, which a 17 kOhm Miller zero resistor (from 12 kOhm) gave back.
 
 R1 C1 of this corner
    Each corrected output mean used a fixed R1 C1 of 22 us, so at ff_hot (17.4 us) and ss_cold (27.1 us) the charge left on C1 at a window's ends read as an output change, and supply rejection read 51.9 and 59.4 dB. The harness now carries a replica of R1 and C1 from the same kit units, measured in every run (21.99 us at tt, 27.08 us at ss_cold, 17.40 us at ff_hot). Under mismatch the replica draws its own sample, not the channel's.
@@ -262,6 +268,8 @@ Crossings of the ranges
 The first run missed one row. The folding-node booster of the transconductor had 49.07 degrees of phase margin with ff transistors at high R and C, against 50. Its only low-frequency pole was the gate of its cascode (about 150 fF on about 20 MOhm), so its crossover followed the devices' gm, and at that crossing high resistors lifted the folding sources off the edge of triode, raising the loop gain by 2.5 dB into the booster's own mirror pole near 10 MHz. A 34 fF MIM capacitor from the booster's output to VDD now sets its crossover near 6 MHz, and its margin is 60.3 to 69.3 degrees at the three corners and the four crossings.
 
 After that change every bench ran and every row held at the four crossings. The least margins were: integrator 1 phase margin 61.1 degrees (ff at 1.62 V), integrator 2 62.4 degrees (ff at 1.62 V), folding booster 60.3 degrees (ff, high R and C), triangle amplitude -5.9% after trim (ff, high R and C), carrier edge step 5.1% (ff at 1.62 V), ready time 19.6 ns (ff at 1.62 V), V2 at preset release 6.6 mV (ss, low R and C). The trim sits at its top code (15) with ss transistors at 5.5 V and with ff transistors at high R and C, where the untrimmed triangle is 19 to 23% low, and at code 1 with the low-R crossings, where it is 27 to 33% high.
+
+After the transconductor was resized for its offset, only benches ``gm_dc`` and ``stab`` were run again at the four crossings, from the configuration that ``benches/crossings.py`` writes. Every phase margin was 54.5 degrees or more (the sink booster with ss transistors and low R and C; the transconductor's own loop 56.1 degrees with ff transistors at 1.62 V), the systematic offset 0.28 to 1.15 nA and the nonlinearity at most 0.014%. The other block benches were not run again there.
 
 Pulses dropped after the duty ramps
    At 800 kHz the 10% window opened 25 us after the ramp toward 4% duty, where the handshake cannot make the pulse and drops it. The loop was still recovering then (duty 12 to 14% in the ten periods before the window), and two or three periods near the start of the window held no pulse (98 or 99 of 100 at every corner), while the rest of the window held one in each. A comparator crossing of under 1 mV above V1 was too short for the capture flop. The DC windows after the ramps now open 15 us later, and every window holds 100 (bench loop at 800 kHz at tt, ss_cold and ff_hot).
