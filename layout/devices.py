@@ -6,10 +6,10 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "hvi": (75, 20), "hvntm": (125, 20),
     "poly": (66, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
     "polyres": (66, 13), "rpm": (86, 20),
 }
-LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 GRID = 0.005
 
@@ -48,15 +48,18 @@ class Drawer:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, snap(x), snap(y)))
 
-    def cuts(self, layer, x1, y1, x2, y2, size, pitch, margin_x, margin_y):
-        """An array of square cuts centred in a box, keeping a margin to its sides."""
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch, margin_x, margin_y, avoid=None):
+        """An array of square cuts centred in a box, keeping a margin to its sides and to the box avoid."""
         columns = max(1, int((x2 - x1 - 2 * margin_x - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y2 - y1 - 2 * margin_y - size) / pitch + 1e-6) + 1)
         x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
         y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
         for i in range(columns):
             for j in range(rows):
-                self.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+                a, b = x0 + i * pitch, y0 + j * pitch
+                if avoid and a + size > avoid[0] - margin_x and a < avoid[2] + margin_x and b + size > avoid[1] - margin_y and b < avoid[3] + margin_y:
+                    continue
+                self.box(layer, a, b, a + size, b + size)
 
     def column(self, x, y1, y2, base="diff"):
         """Contacts from diffusion or tap up to m1 along a column centred at x."""

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import BAR, BAR_GAP, HVNTM_ENCLOSE, IMPLANT_ENCLOSE, STRAP, Drawer, Mos, snap  # noqa: E402
+from devices import BAR, BAR_GAP, HVNTM_ENCLOSE, IMPLANT_ENCLOSE, LAYERS, STRAP, Drawer, Mos, snap  # noqa: E402
 from netlist import flat  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,12 @@ RING = 0.6
 OUTPUT_FINGER = 200.0
 # at least this far apart, centre to centre, for m3 lines with their via pads
 M3_PITCH = 0.72
+# output buses: stripes across the fingers, plates beside the devices
+STRIPE = 2.0
+STRIPE_GAP = 0.5
+PVDD_PLATE = 8.0
+PGND_PLATE = 4.0
+VIA_GRID = 0.8
 
 
 class Layout:
@@ -76,8 +83,8 @@ def strip(d, kind, x1, x2, y):
           x2 + IMPLANT_ENCLOSE, y + 0.3 + IMPLANT_ENCLOSE)
 
 
-def hold_resistors(d, resistors, x0, y0, gate_x, bus_low):
-    """res_high_po units standing side by side, chained by m1 at their heads; first net to gate_x, PVDD down to the bus."""
+def hold_resistors(d, resistors, x0, y0, gate_x, ring):
+    """res_high_po units standing side by side, chained by m1 at their heads; first net to gate_x, PVDD down to the ring at y = ring."""
     heads = {}
     for k, (name, model, (first, second, body), sizes) in enumerate(resistors):
         if body != "PVDD":
@@ -107,11 +114,57 @@ def hold_resistors(d, resistors, x0, y0, gate_x, bus_low):
             d.box("m1", min(xs) - 0.125, y - 0.2, max(xs) + 0.125, y + 0.2)
         if net == "PVDD":
             x = places[0][0]
-            d.box("m1", x - 0.125, bus_low + 0.1, x + 0.125, y)
-            d.via(x, bus_low + 0.3)
+            d.box("m1", x - 0.125, ring - 0.3, x + 0.125, y)
     missing = [net for net in ("gate_p", "PVDD") if net not in heads]
     if missing:
         raise ValueError(f"the hold resistors reach no {missing}")
+
+
+def clear_of(box, keepout):
+    """Whether box keeps 0.1 um off keepout."""
+    x1, y1, x2, y2 = box
+    k1, l1, k2, l2 = keepout
+    return x2 <= k1 - 0.1 or x1 >= k2 + 0.1 or y2 <= l1 - 0.1 or y1 >= l2 + 0.1
+
+
+def output_buses(d, sides, plates, y_low, y_high, keepout):
+    """Stripes in m2 to m4 across each device's fingers, its two nets in turn, each run out to its net's plate.
+
+    sides: (left net, right net, {net: strap xs}) for each device; plates: {net: (x1, x2)} in m2 to m5.
+    m2 and its vias stay out of keepout, where the channel's tracks cross.
+    """
+    dbu = d.layout.dbu
+    hole = db.Region(db.DBox(*keepout).to_itype(dbu))
+
+    def stack(box, vias, top):
+        d.cell.shapes(d.layout.layer(*LAYERS["m2"])).insert(db.Region(db.DBox(*box).to_itype(dbu)) - hole)
+        d.cuts("via2", *vias, 0.2, VIA_GRID, 0.1, 0.1, keepout)
+        d.box("m3", *box)
+        d.cuts("via3", *vias, 0.2, VIA_GRID, 0.1, 0.1)
+        d.box("m4", *box)
+        if top:
+            d.box("m5", *box)
+            d.cuts("via4", *box, 0.8, 2 * VIA_GRID, 0.35, 0.35)
+
+    for net, (x1, x2) in plates.items():
+        stack((x1, y_low, x2, y_high), (x1, y_low, x2, y_high), True)
+    for left, right, straps in sides:
+        y, k = y_low, 0
+        while y + STRIPE <= y_high + 1e-6:
+            net = (left, right)[k % 2]
+            xs = straps[net]
+            # the cuts stop short of the plate, which has its own
+            if net == left:
+                box, vias = (plates[net][0], y, max(xs) + 0.2, y + STRIPE), (plates[net][1] + 0.1, y, max(xs) + 0.2, y + STRIPE)
+            else:
+                box, vias = (min(xs) - 0.2, y, plates[net][1], y + STRIPE), (min(xs) - 0.2, y, plates[net][0] - 0.1, y + STRIPE)
+            stack(box, vias, False)
+            for x in xs:
+                pad = (x - 0.16, y, x + 0.16, y + STRIPE)
+                if clear_of(pad, keepout):
+                    d.box("m1", *pad)
+                    d.cuts("via", *pad, 0.15, 0.32, 0.085, 0.1)
+            y, k = snap(y + STRIPE + STRIPE_GAP), k + 1
 
 
 def build(path=OUTPUT):
@@ -243,7 +296,7 @@ def build(path=OUTPUT):
     middle = (n_tap_y + cap_y) / 2
     y_out = snap(middle - OUTPUT_FINGER / 2)
     block_left = -4.0
-    x_mn_right = block_left - 8.0
+    x_mn_right = block_left - 8.0 - PGND_PLATE
     # mp's gate hold resistors sit in its well, right of its gate strap
     hold_width = 1.5 * len(resistors) + 1.0
     x_mp_right = x_mn_right - mn.width - 14.0 - hold_width
@@ -251,43 +304,11 @@ def build(path=OUTPUT):
     mp_pins, _ = out.place(mp, x_mp_right, y_out, mirror_x=True)
 
     bus_low, bus_high = y_out - 1.9, y_out + OUTPUT_FINGER + 1.9
-    for pins, low_net in ((mp_pins, "PVDD"), (mn_pins, "PGND")):
-        xs = []
-        for net, p in pins:
-            if net == low_net:
-                d.box("m1", p.x - STRAP / 2, bus_low, p.x + STRAP / 2, p.y)
-                for k in range(3):
-                    d.via(p.x, bus_low + 0.3 + 0.4 * k)
-                xs.append(p.x)
-            elif net == "OUT":
-                d.box("m1", p.x - STRAP / 2, p.y, p.x + STRAP / 2, bus_high)
-                for k in range(3):
-                    d.via(p.x, bus_high - 0.3 - 0.4 * k)
-        d.box("m2", min(xs) - 0.2, bus_low, max(xs) + 0.2, bus_low + 1.2)
-    out_xs = [p.x for pins in (mp_pins, mn_pins) for net, p in pins if net == "OUT"]
-    d.box("m2", min(out_xs) - 0.2, bus_high - 1.2, max(out_xs) + 0.2, bus_high)
-
-    # m2 and m3 over every source and drain strap; m2 breaks where the channel's tracks cross
-    window = (channel_bottom - 1.0, channel_bottom + estimate * TRACK_PITCH + 0.6)
-    for net, p in mp_pins + mn_pins:
-        if net not in ("OUT", "PVDD", "PGND"):
-            continue
-        low, high = y_out + 0.5, y_out + OUTPUT_FINGER - 0.5
-        d.box("m3", p.x - 0.25, low, p.x + 0.25, high)
-        for a, b in ((low, window[0]), (window[1], high)):
-            if b - a < 1.0:
-                continue
-            d.box("m2", p.x - 0.15, a, p.x + 0.15, b)
-            y = a + 0.3
-            while y + 1.3 < b:
-                d.via(p.x, y)
-                d.via(p.x, y + 1.0, "via2")
-                y += 2.0
 
     # rings: mp in its own well with an n ring on PVDD and a p ring outside, mn in a p ring with a well ring outside
     mp_box = (x_mp_right - mp.width - 0.7, bus_low - 0.9, x_mp_right + 0.7 + hold_width, bus_high + 0.9)
     gate_p_x = next(p.x for net, p in mp_pins if net == "gate_p")
-    hold_resistors(d, resistors, x_mp_right + 1.6, y_out + 20.0, gate_p_x, bus_low)
+    hold_resistors(d, resistors, x_mp_right + 1.6, y_out + 20.0, gate_p_x, mp_box[1])
     mp_n = out.ring(*mp_box, "n")
     d.box("nwell", mp_n[0] - 0.4, mp_n[1] - 0.4, mp_n[2] + 0.4, mp_n[3] + 0.4)
     mp_p = out.ring(mp_n[0] - 1.4, mp_n[1] - 1.4, mp_n[2] + 1.4, mp_n[3] + 1.4, "p")
@@ -300,12 +321,33 @@ def build(path=OUTPUT):
                            (mn_n[0] - 0.33, mn_n[1] - 0.33, well[0] + 0.33, mn_n[3] + 0.33),
                            (well[2] - 0.33, mn_n[1] - 0.33, mn_n[2] + 0.33, mn_n[3] + 0.33)):
         d.box("nwell", x1, y1, x2, y2)
-    # the PVDD bus lands on mp's n ring
-    d.box("m2", mp_n[0], bus_low, mp_n[2], bus_low + 1.2)
-    for x in (mp_n[0] + 0.3, mp_n[2] - 0.3):
-        for k in range(3):
-            d.via(x, bus_low + 0.3 + 0.4 * k)
     d.box("hvntm", mn_box[0] + 0.1, y_out - HVNTM_ENCLOSE, mn_box[2] - 0.1, y_out + mn.w + HVNTM_ENCLOSE)
+
+    # output buses, clear of the channel's m2 from mp's gate strap on
+    straps = {}
+    for device, pins in (("mp", mp_pins), ("mn", mn_pins)):
+        for net, p in pins:
+            if net in ("OUT", "PVDD", "PGND"):
+                straps.setdefault(device, {}).setdefault(net, []).append(p.x)
+    if not (max(straps["mp"]["PVDD"]) > max(straps["mp"]["OUT"]) and min(straps["mp"]["PVDD"]) < min(straps["mp"]["OUT"])
+            and min(straps["mn"]["OUT"]) < min(straps["mn"]["PGND"]) and max(straps["mn"]["PGND"]) > max(straps["mn"]["OUT"])):
+        raise ValueError("the output devices' outer straps are not PVDD on both sides of mp and OUT left of mn, PGND right")
+    plates = {
+        "PVDD": (mp_p[0] - PVDD_PLATE, min(straps["mp"]["PVDD"]) + 0.2),
+        "OUT": (max(straps["mp"]["PVDD"]) + 0.7, min(straps["mn"]["OUT"]) + 0.2),
+        "PGND": (max(straps["mn"]["OUT"]) + 0.7, block_left - 1.0),
+    }
+    y_low, y_high = y_out + 0.1, y_out + OUTPUT_FINGER - 0.1
+    # the keepout's ends fall in the gaps between stripes, so that no sliver of m2 is left
+    pitch = STRIPE + STRIPE_GAP
+    first = math.floor((channel_bottom - 1.0 - y_low) / pitch)
+    last = math.ceil((channel_bottom + estimate * TRACK_PITCH + 0.6 - y_low - STRIPE) / pitch)
+    keepout = (gate_p_x - 1.0, y_low + first * pitch - STRIPE_GAP / 2, block_left, y_low + last * pitch + STRIPE + STRIPE_GAP / 2)
+    output_buses(d, [("PVDD", "OUT", straps["mp"]), ("OUT", "PGND", straps["mn"])], plates, y_low, y_high, keepout)
+    # mp's well ring on PVDD, under its plate
+    d.box("m2", mp_n[0], y_low, mp_n[0] + 0.6, y_high)
+    d.cuts("via", mp_n[0], y_low, mp_n[0] + 0.6, y_high, 0.15, 0.32, 0.2, 0.1)
+    y_pins = snap((y_low + y_high) / 2)
 
     # feeds from the output devices into the channel
     gate_x = {net: p.x for pins in (mp_pins, mn_pins) for net, p in pins if net in ("gate_p", "gate_n")}
@@ -389,10 +431,8 @@ def build(path=OUTPUT):
         d.box("m1", x - STRAP / 2, track_y[net] - 0.13, x + STRAP / 2, track_y[net] + 0.13)
 
     # the output nets' labels
-    d.label("m2", "OUT", (min(out_xs) + max(out_xs)) / 2, bus_high - 0.6)
-    d.label("m2", "PVDD", mp_n[0] + 1.0, bus_low + 0.6)
-    pgnd = [p.x for net, p in mn_pins if net == "PGND"]
-    d.label("m2", "PGND", (min(pgnd) + max(pgnd)) / 2, bus_low + 0.6)
+    for net, (x1, x2) in plates.items():
+        d.label("m5", net, (x1 + x2) / 2, y_pins)
     for port in ports:
         if port not in track_y and port not in ("OUT", "PVDD", "PGND"):
             raise ValueError(f"port {port} has no track")
