@@ -26,6 +26,7 @@ STRIPE_GAP = 0.5
 PVDD_PLATE = 8.0
 PGND_PLATE = 4.0
 VIA_GRID = 0.8
+STRAP_WIDE = 0.5
 
 
 class Layout:
@@ -344,6 +345,11 @@ def build(path=OUTPUT):
     last = math.ceil((channel_bottom + estimate * TRACK_PITCH + 0.6 - y_low - STRIPE) / pitch)
     keepout = (gate_p_x - 1.0, y_low + first * pitch - STRIPE_GAP / 2, block_left, y_low + last * pitch + STRIPE + STRIPE_GAP / 2)
     output_buses(d, [("PVDD", "OUT", straps["mp"]), ("OUT", "PGND", straps["mn"])], plates, y_low, y_high, keepout)
+    # straps twice the devices' own width, since each carries its share of the output current
+    for device, pins in ((mp, mp_pins), (mn, mn_pins)):
+        for net, p in pins:
+            if net in ("OUT", "PVDD", "PGND"):
+                d.box("m1", p.x - STRAP_WIDE / 2, 2 * y_out + device.w - p.y, p.x + STRAP_WIDE / 2, p.y)
     # mp's well ring on PVDD, under its plate
     d.box("m2", mp_n[0], y_low, mp_n[0] + 0.6, y_high)
     d.cuts("via", mp_n[0], y_low, mp_n[0] + 0.6, y_high, 0.15, 0.32, 0.2, 0.1)
