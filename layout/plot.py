@@ -4,6 +4,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+# the plates on m5 cover the rest, so only their outlines are drawn
+OUTLINED = {(72, 20)}
 
 
 def main(gds, png):
@@ -11,7 +13,12 @@ def main(gds, png):
     view.load_layout(gds, True)
     view.max_hier()
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        source = (layer.source_layer, layer.source_datatype)
+        layer.visible = source in SHOWN | OUTLINED
+        if source in OUTLINED:
+            layer.dither_pattern = 1
+            layer.width = 3
+            layer.frame_color = 0x0000c0
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
