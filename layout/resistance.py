@@ -20,6 +20,8 @@ METALS = ("m1", "m2", "m3", "m4", "m5")
 TECH_NAMES = {"m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4", "m5": "metal5", "mcon": "mcon", "via": "m2c"}
 # the longest piece of strap between two nodes, um
 STEP = 1.0
+# transistors at least this wide (um) are the output devices' fingers
+WIDE = 50.0
 
 
 class MeasureError(Exception):
@@ -232,6 +234,90 @@ def _net(drawn, ohms, net, name, straps, total, low, high):
     parts = network.power(currents, ("plate", pin))
     parts["mcon"] = mcon_power
     return parts
+
+
+def _solve(links, currents, ground, tolerance=1e-10):
+    """Node voltages of a resistor network, by conjugate gradients with a diagonal preconditioner."""
+    nodes = {ground: 0}
+    for a, b, _ in links:
+        nodes.setdefault(a, len(nodes))
+        nodes.setdefault(b, len(nodes))
+    missing = [node for node in currents if node not in nodes]
+    if missing:
+        raise MeasureError(f"no wire reaches {missing[0]}")
+    a = np.array([nodes[x] for x, _, _ in links])
+    b = np.array([nodes[y] for _, y, _ in links])
+    g = 1 / np.maximum(np.array([ohms for _, _, ohms in links]), 1e-3)
+    size = len(nodes)
+
+    def apply(v):
+        flow = g * (v[a] - v[b])
+        out = np.bincount(a, flow, size) - np.bincount(b, flow, size)
+        out[0] = 0.0
+        return out
+
+    diagonal = np.bincount(a, g, size) + np.bincount(b, g, size)
+    diagonal[0] = 1.0
+    rhs = np.zeros(size)
+    for node, amps in currents.items():
+        rhs[nodes[node]] += amps
+    rhs[0] = 0.0
+    v = np.zeros(size)
+    r = rhs - apply(v)
+    z = r / diagonal
+    p = z.copy()
+    for _ in range(20 * size):
+        q = apply(p)
+        step = (r @ z) / (p @ q)
+        v += step * p
+        new = r - step * q
+        if np.linalg.norm(new) <= tolerance * np.linalg.norm(rhs):
+            return {node: v[n] for node, n in nodes.items()}
+        z_new = new / diagonal
+        p = z_new + (new @ z_new) / (r @ z) * p
+        r, z = new, z_new
+    raise MeasureError("the resistor network did not converge; part of it may float")
+
+
+def extracted(netlist):
+    """From Magic's netlist with wire resistance: for each pair of nets joined by the channels of wide transistors,
+    the power-equivalent wire resistance (ohm) of each net from its port to those transistors, each sharing the current by its width."""
+    text = Path(netlist).read_text(errors="replace")
+    wires, pairs = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Rr" and len(words) >= 4:
+            try:
+                wires.append((words[1], words[2], float(words[3])))
+            except ValueError as error:
+                raise MeasureError(f"unreadable resistor: {line[:80]}") from error
+        elif words[0][0] in "Xx" and "fet" in line:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in values:
+                raise MeasureError(f"a transistor without w: {line[:80]}")
+            if float(values["w"]) >= WIDE:
+                drain, source = words[1], words[3]
+                key = tuple(sorted((drain.split("__")[0], source.split("__")[0])))
+                pairs.setdefault(key, []).append((drain, source, float(values["w"])))
+    if not wires:
+        raise MeasureError(f"{netlist} holds no resistor")
+    if not pairs:
+        raise MeasureError(f"{netlist} holds no transistor {WIDE} um wide or more")
+    result = {}
+    for key, devices in pairs.items():
+        total = sum(w for *_, w in devices)
+        result[key] = {}
+        for net in key:
+            currents = {}
+            for drain, source, w in devices:
+                node = drain if drain.split("__")[0] == net else source
+                currents[node] = currents.get(node, 0.0) + w / total
+            links = [wire for wire in wires if wire[0].split("__")[0] == net and wire[1].split("__")[0] == net]
+            volts = _solve(links, currents, net)
+            result[key][net] = sum(amps * volts[node] for node, amps in currents.items())
+    return result
 
 
 def main(argv):
