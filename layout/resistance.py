@@ -20,6 +20,8 @@ METALS = ("m1", "m2", "m3", "m4", "m5")
 TECH_NAMES = {"m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4", "m5": "metal5", "mcon": "mcon", "via": "m2c"}
 # the longest piece of strap between two nodes, um
 STEP = 1.0
+# nets in the order printed, from the supply to ground
+ORDER = ("PVDD", "OUT", "PGND")
 # transistors at least this wide (um) are the output devices' fingers
 WIDE = 50.0
 
@@ -328,7 +330,7 @@ def main(argv):
         print(f"resistance: {error}", file=sys.stderr)
         return 1
     for device in devices:
-        names = sorted(device["nets"])
+        names = sorted(device["nets"], key=lambda net: (ORDER.index(net) if net in ORDER else len(ORDER), net))
         total = sum(sum(parts.values()) for parts in device["nets"].values())
         print(f"{names[0]} to {names[1]}: {total:.4f} ohm")
         for name in names:
