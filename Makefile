@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout extracted sim test unit signoff resistor-sigma offset-sigma crossings clean
+.PHONY: all logic layout resistance extracted sim test unit signoff resistor-sigma offset-sigma crossings clean
 
 all: logic
 
@@ -24,6 +24,10 @@ build/layout/power_stage.gds: layout/power_stage.py layout/devices.py layout/net
 
 doc/power_stage_layout.png: build/layout/power_stage.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# metal resistance of the output paths, from the drawn core
+resistance: build/layout/power_stage.gds
+	$(KLAYOUT_PYTHON) layout/resistance.py $<
 
 # the extracted core for the whole channel, its parallel fingers merged
 extracted: build/extracted/power_stage_merged.spice

@@ -2,7 +2,7 @@
 * the deck drives nodes bat, core, inp_src, inn_src, en_src, rstn_src, fsel_src, dcb and dret
 
 * solver settings, chosen per bench against reltol 1e-4 on the default solver
-.options method=gear reltol=1e-2 klu
+.options method=gear reltol=1e-2 klu chgtol=1e-13
 
 * supplies and grounds, 0.2 ohm each
 rbat_vpwr bat vpwr_pin 0.2

@@ -25,7 +25,7 @@ vinn inn_src 0 0.9
 .include $ROOT/benches/channel.inc
 
 * a 300 mV step must move the output mean by well under 0.3 mV, which gear at reltol 1e-2 cannot resolve
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu chgtol=1e-13
 
 .save out_pin phase vpwr_pin xdut.v1 i(vr1rep) c1rep i(vc1rep)
 

@@ -136,105 +136,39 @@ xrrefhi88 refhi87 refhi88 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resist
 xrrefhi89 refhi88 refhi89 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
 xrrefhi90 refhi89 refhi90 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
 xrrefhi91 refhi90 V1REF VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa1 V1REF refloa1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; three strings of 33 units, same unit as r1 and r_e
-xrrefloa2 refloa1 refloa2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa3 refloa2 refloa3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa4 refloa3 refloa4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa5 refloa4 refloa5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa6 refloa5 refloa6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa7 refloa6 refloa7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa8 refloa7 refloa8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa9 refloa8 refloa9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa10 refloa9 refloa10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa11 refloa10 refloa11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa12 refloa11 refloa12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa13 refloa12 refloa13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa14 refloa13 refloa14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa15 refloa14 refloa15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa16 refloa15 refloa16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa17 refloa16 refloa17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa18 refloa17 refloa18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa19 refloa18 refloa19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa20 refloa19 refloa20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa21 refloa20 refloa21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa22 refloa21 refloa22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa23 refloa22 refloa23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa24 refloa23 refloa24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa25 refloa24 refloa25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa26 refloa25 refloa26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa27 refloa26 refloa27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa28 refloa27 refloa28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa29 refloa28 refloa29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa30 refloa29 refloa30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa31 refloa30 refloa31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa32 refloa31 refloa32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloa33 refloa32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob1 V1REF reflob1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob2 reflob1 reflob2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob3 reflob2 reflob3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob4 reflob3 reflob4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob5 reflob4 reflob5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob6 reflob5 reflob6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob7 reflob6 reflob7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob8 reflob7 reflob8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob9 reflob8 reflob9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob10 reflob9 reflob10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob11 reflob10 reflob11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob12 reflob11 reflob12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob13 reflob12 reflob13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob14 reflob13 reflob14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob15 reflob14 reflob15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob16 reflob15 reflob16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob17 reflob16 reflob17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob18 reflob17 reflob18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob19 reflob18 reflob19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob20 reflob19 reflob20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob21 reflob20 reflob21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob22 reflob21 reflob22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob23 reflob22 reflob23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob24 reflob23 reflob24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob25 reflob24 reflob25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob26 reflob25 reflob26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob27 reflob26 reflob27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob28 reflob27 reflob28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob29 reflob28 reflob29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob30 reflob29 reflob30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob31 reflob30 reflob31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob32 reflob31 reflob32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrreflob33 reflob32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc1 V1REF refloc1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc2 refloc1 refloc2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc3 refloc2 refloc3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc4 refloc3 refloc4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc5 refloc4 refloc5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc6 refloc5 refloc6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc7 refloc6 refloc7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc8 refloc7 refloc8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc9 refloc8 refloc9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc10 refloc9 refloc10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc11 refloc10 refloc11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc12 refloc11 refloc12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc13 refloc12 refloc13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc14 refloc13 refloc14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc15 refloc14 refloc15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc16 refloc15 refloc16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc17 refloc16 refloc17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc18 refloc17 refloc18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc19 refloc18 refloc19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc20 refloc19 refloc20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc21 refloc20 refloc21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc22 refloc21 refloc22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc23 refloc22 refloc23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc24 refloc23 refloc24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc25 refloc24 refloc25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc26 refloc25 refloc26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc27 refloc26 refloc27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc28 refloc27 refloc28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc29 refloc28 refloc29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc30 refloc29 refloc30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc31 refloc30 refloc31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc32 refloc31 refloc32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xrrefloc33 refloc32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
+xrrefloa1 V1REF refloa1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; three parallel strings of 33 units, simulated as one string with m and mult of 3 (same unit as r1 and r_e)
+xrrefloa2 refloa1 refloa2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa3 refloa2 refloa3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa4 refloa3 refloa4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa5 refloa4 refloa5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa6 refloa5 refloa6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa7 refloa6 refloa7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa8 refloa7 refloa8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa9 refloa8 refloa9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa10 refloa9 refloa10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa11 refloa10 refloa11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa12 refloa11 refloa12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa13 refloa12 refloa13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa14 refloa13 refloa14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa15 refloa14 refloa15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa16 refloa15 refloa16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa17 refloa16 refloa17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa18 refloa17 refloa18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa19 refloa18 refloa19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa20 refloa19 refloa20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa21 refloa20 refloa21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa22 refloa21 refloa22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa23 refloa22 refloa23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa24 refloa23 refloa24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa25 refloa24 refloa25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa26 refloa25 refloa26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa27 refloa26 refloa27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa28 refloa27 refloa28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa29 refloa28 refloa29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa30 refloa29 refloa30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa31 refloa30 refloa31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa32 refloa31 refloa32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
+xrrefloa33 refloa32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 ; unit resistor
 xcv1ref V1REF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33 ; 2 pf against carrier kickback
 
 .ends bias

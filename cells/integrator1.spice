@@ -60,105 +60,39 @@ xr1_37 r1n36 r1n37 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xr1_38 r1n37 r1n38 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xr1_39 r1n38 r1n39 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xr1_40 r1n39 VG1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_1 VG1 r3a1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ R3, three strings of 33 units in parallel for matching
-xr3a_2 r3a1 r3a2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_3 r3a2 r3a3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_4 r3a3 r3a4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_5 r3a4 r3a5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_6 r3a5 r3a6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_7 r3a6 r3a7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_8 r3a7 r3a8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_9 r3a8 r3a9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_10 r3a9 r3a10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_11 r3a10 r3a11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_12 r3a11 r3a12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_13 r3a12 r3a13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_14 r3a13 r3a14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_15 r3a14 r3a15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_16 r3a15 r3a16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_17 r3a16 r3a17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_18 r3a17 r3a18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_19 r3a18 r3a19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_20 r3a19 r3a20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_21 r3a20 r3a21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_22 r3a21 r3a22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_23 r3a22 r3a23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_24 r3a23 r3a24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_25 r3a24 r3a25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_26 r3a25 r3a26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_27 r3a26 r3a27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_28 r3a27 r3a28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_29 r3a28 r3a29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_30 r3a29 r3a30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_31 r3a30 r3a31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_32 r3a31 r3a32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3a_33 r3a32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_1 VG1 r3b1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_2 r3b1 r3b2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_3 r3b2 r3b3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_4 r3b3 r3b4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_5 r3b4 r3b5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_6 r3b5 r3b6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_7 r3b6 r3b7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_8 r3b7 r3b8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_9 r3b8 r3b9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_10 r3b9 r3b10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_11 r3b10 r3b11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_12 r3b11 r3b12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_13 r3b12 r3b13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_14 r3b13 r3b14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_15 r3b14 r3b15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_16 r3b15 r3b16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_17 r3b16 r3b17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_18 r3b17 r3b18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_19 r3b18 r3b19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_20 r3b19 r3b20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_21 r3b20 r3b21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_22 r3b21 r3b22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_23 r3b22 r3b23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_24 r3b23 r3b24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_25 r3b24 r3b25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_26 r3b25 r3b26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_27 r3b26 r3b27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_28 r3b27 r3b28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_29 r3b28 r3b29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_30 r3b29 r3b30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_31 r3b30 r3b31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_32 r3b31 r3b32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3b_33 r3b32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_1 VG1 r3c1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_2 r3c1 r3c2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_3 r3c2 r3c3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_4 r3c3 r3c4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_5 r3c4 r3c5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_6 r3c5 r3c6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_7 r3c6 r3c7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_8 r3c7 r3c8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_9 r3c8 r3c9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_10 r3c9 r3c10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_11 r3c10 r3c11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_12 r3c11 r3c12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_13 r3c12 r3c13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_14 r3c13 r3c14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_15 r3c14 r3c15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_16 r3c15 r3c16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_17 r3c16 r3c17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_18 r3c17 r3c18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_19 r3c18 r3c19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_20 r3c19 r3c20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_21 r3c20 r3c21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_22 r3c21 r3c22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_23 r3c22 r3c23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_24 r3c23 r3c24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_25 r3c24 r3c25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_26 r3c25 r3c26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_27 r3c26 r3c27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_28 r3c27 r3c28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_29 r3c28 r3c29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_30 r3c29 r3c30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_31 r3c30 r3c31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_32 r3c31 r3c32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xr3c_33 r3c32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
+xr3a_1 VG1 r3a1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ R3, three parallel strings of 33 units for matching, simulated as one string with m and mult of 3
+xr3a_2 r3a1 r3a2 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_3 r3a2 r3a3 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_4 r3a3 r3a4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_5 r3a4 r3a5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_6 r3a5 r3a6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_7 r3a6 r3a7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_8 r3a7 r3a8 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_9 r3a8 r3a9 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_10 r3a9 r3a10 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_11 r3a10 r3a11 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_12 r3a11 r3a12 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_13 r3a12 r3a13 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_14 r3a13 r3a14 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_15 r3a14 r3a15 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_16 r3a15 r3a16 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_17 r3a16 r3a17 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_18 r3a17 r3a18 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_19 r3a18 r3a19 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_20 r3a19 r3a20 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_21 r3a20 r3a21 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_22 r3a21 r3a22 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_23 r3a22 r3a23 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_24 r3a23 r3a24 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_25 r3a24 r3a25 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_26 r3a25 r3a26 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_27 r3a26 r3a27 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_28 r3a27 r3a28 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_29 r3a28 r3a29 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_30 r3a29 r3a30 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_31 r3a30 r3a31 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_32 r3a31 r3a32 VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
+xr3a_33 r3a32 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 mult=3 m=3 $ unit
 
 .ends integrator1_core
 
