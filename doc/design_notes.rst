@@ -45,6 +45,15 @@ Ready time after extraction
 One transient in bench core
    A second transient after ``alter`` hung, because d_cosim cannot restart its simulator. Bench ``core`` makes its 90% wave in the same transient through a kit XOR gate.
 
+Metal of the output straps
+   The first drawing gathered MP's and MN's 200 um source and drain straps in m1 into m2 buses at their ends, about 1.2 Ohm in series with MP and 3 Ohm with MN against the 2.5 Ohm on-resistance budget, and the capacitance-only extraction did not show it. PVDD, OUT and PGND now run as 2 um stripes in m2 to m4 across the fingers, alternating between each device's two nets with a via column on every strap of the same net, into one plate per net in m2 to m5 that carries the pin on m5. ``make resistance`` (``layout/resistance.py`` on the drawn GDS, with the kit's sheet and via resistances from its Magic technology file) gives 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND. This metal is not in the simulated netlist, which is extracted with capacitance only. It is under 4% of the on-resistance budget.
+
+Via arrays where a stripe meets its plate
+   A stripe and its plate each drew via2 and via3 cuts at their own pitch, and where they met the cuts merged into shapes that broke the via width and spacing rules in both decks. A stripe's cuts now stop 0.1 um short of its plate. Clipping m2 at the channel's track band left slivers under 0.5 um that were dropped while their via2 cuts stayed, so m2 is drawn as a region less the band, with the band's ends in the gaps between stripes.
+
+Resistance extraction of the output fingers
+   Magic's ``"rc"`` extraction gave 60,054 resistors and took bench ``core`` from 0.66 s to over 25 s of CPU a carrier cycle (that run was stopped after 1,000 s). It puts each 200 um finger's terminal at one point and adds the diffusion and its contacts as resistors, which the kit's transistor model already holds, so its 0.34 and 0.39 Ohm count the diffusion twice. The core keeps the capacitance-only extraction.
+
 Driver fingers and latch-up rules
    Fingers of 20 to 22 um in the driver output devices tripped Magic's latch-up rules LU.2 and LU.3, so the drivers keep the narrower fingers of the first drawing.
 
@@ -88,7 +97,7 @@ Comparator offset from its output inverter
    A plain output inverter switched away from the gain stage's balance point and gave 0.5 to 1.2 mV of offset, 6 ns at 0.2 V/us. The output inverter now copies the gain stage's bias, so it switches where that stage balances.
 
 Ratio devices drawn with m or nf
-   With ``m=`` every copy shared one mismatch draw and the untrimmed triangle sigma came out at 7.7%. With ``nf=`` the kit scales its corner threshold shift with the total width, which gave 3.5% trim steps and 1.2% of up and down mismatch at ss_cold. The ratio devices are repeated single-finger instances, and the untrimmed sigma is 1.7%.
+   With ``m=`` every copy shared one mismatch draw and the untrimmed triangle sigma came out at 7.7%. With ``nf=`` the kit scales its corner threshold shift with the total width, which gave 3.5% trim steps and 1.2% of up and down mismatch at ss_cold. The ratio devices are single-finger units of one size, and the untrimmed sigma is 1.7%. A group of units is simulated as one instance with both ``m`` and ``mult`` (see Simulation cost), which gives each group its own draw scaled by the root of its count.
 
 Carrier edge step on V2
    V2 stepped outward by 88 to 201 mV at each carrier edge and recovered in about 100 ns, because the carrier current reverses at VG2 faster than ota_n can follow through C2, and its output stage (about 122 uS) took the whole step of current. The carrier now has a second pair of up and down sources on the same mirrors, which inject the opposite current into V2 in step with the main pair, so ota_n's output current stays constant across an edge. In preset, with V2 shorted to VG2, the two cancel. The step is 1.4 to 5.3% of the triangle amplitude over the three corners and both carriers (bench ``trim``), at the cost of 11.6 uA at 3.6 V.
@@ -146,6 +155,15 @@ First power-up in bench startup
 
 Idle current read during the filter's ring
    The filter rings at about 40 kHz after enable, and an idle window starting 17 us after enable read 0.91 mA. The window starts 40 us after enable.
+
+Simulation cost
+---------------
+
+Parallel units simulated one by one
+   Device evaluation is two thirds of a whole-channel run's CPU, and the channel held about 360 MOSFETs, 103 of them unit devices of the carrier's mirrors and 38 parallel fingers of the extracted core. Each group of parallel units of one size is now one instance with ``m`` for its current and ``mult`` for its mismatch, which the kit divides by the root of ``mult``, so a group carries the summed units' statistics. This applies to the carrier's mirror and DAC groups and to the transconductor's unit groups, and ``layout/merge_parallel.py`` merges the parallel fingers of Magic's extraction of the drawn core into the netlist that the whole channel simulates (100 MOSFETs become 62). On a 40 us loop run at tt the output edges moved by under 0.1 ns and the CPU fell by 35%. The untrimmed triangle sigma stayed at 1.7% over 8 trim samples. The three parallel strings of R3 and of the lower V1REF leg are simulated as one string of units with ``m`` and ``mult`` of 3, the same to first order in mismatch, which removed 264 nodes. ``make resistor-sigma`` then gave a ratio sigma of 0.0432% (divider 0.0322%, string 0.0319%), 64.8 uV at OUT a sigma, three sigma 194 uV (63.8 dB), and a worst sample of 204 uV (63.4 dB).
+
+Step limit of the logic
+   d_cosim cannot take back a step of Icarus, so the logic's output delay and the largest timestep are both 10 ns, and about 250 of a loop cycle's 350 timepoints at 400 kHz come from that limit. A 40 ns delay and step saved 11% and would add 30 ns to every handshake step, so it was not taken. A 40 ns step with the 10 ns delay stops with a time reversal in Icarus.
 
 Solver settings
 ---------------
@@ -255,10 +273,83 @@ In a mismatch sample bench loop switches to gear at reltol 1e-2, because only th
 
 Device bypass was tried on the first circuit's loop bench (schematic core, gear, reltol 1e-2, KLU). It halved the CPU again but moved the gain error from -0.390% to -0.561%, more than a tenth of its margin, and it broke the idle current and the start-up settling above, so no bench uses it.
 
+The CI run with those settings took 201 CPU-minutes. The second comparison below was made after the parallel units were merged (see Simulation cost), at tt and 400 kHz with ``python3 benches/compare_settings.py BENCH tt 0``, and ``--candidate`` or ``--no-reference`` for the other rows. Two tolerances were tried on top of the first choice: device bypass, and a charge tolerance (chgtol) of 1e-13 C against the default 1e-14, which stops the local truncation error of the small gate charges in the level shifters and latches from setting the step between edges. Loop and startup were compared before the transconductor's offset fix, psrr on the same circuit, and sine, iq and eff after it, each against its own reference run on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Figures against the reference
+     - CPU (s a run)
+     - Taken
+   * - loop
+     - reference
+     - gain error -0.386%, rising dead time 47.85 to 49.58 ns, falling 46.11 to 47.68 ns, triangle ratio 3.395, 100 pulses, no through-current
+     - 1115
+     -
+   * - loop
+     - trapezoidal, reltol 1e-3, KLU, device bypass
+     - gain error -0.372%, falling dead time from 44.79 ns (1.32 ns low)
+     - 378
+     - no, see psrr
+   * - loop
+     - trapezoidal, reltol 2e-3, KLU, device bypass
+     - rising dead time from 44.91 ns (2.94 ns low)
+     - 328
+     - no
+   * - loop
+     - trapezoidal, reltol 1e-3, KLU, chgtol 1e-13
+     - gain error -0.387%, rising dead time 47.17 to 49.47 ns (0.69 ns low), falling 44.69 to 48.51 ns (1.42 ns low against a tenth of 1.61 ns), triangle ratio 3.394, 100 pulses, no through-current
+     - 358
+     - yes
+   * - loop, mismatch samples
+     - gear, reltol 1e-2, KLU, chgtol 1e-13, against the setting above on the offset-fixed circuit
+     - gain error -0.133% against -0.139%, duty 10.032% and 89.925% against 10.033% and 89.922%; dead times from 42.28 ns, not judged in samples
+     - 199 against 285
+     - yes, for samples
+   * - psrr
+     - reference
+     - 89.74 dB, offsets 0.249 and 0.258 mV
+     - 247
+     -
+   * - psrr
+     - trapezoidal, reltol 1e-3, KLU, device bypass
+     - 45.68 dB, the offset before the step read -1.300 mV
+     -
+     - no
+   * - psrr
+     - trapezoidal, reltol 1e-3, KLU, chgtol 1e-13
+     - 89.10 dB (0.64 dB against a tenth of 2.97 dB), offsets 0.248 and 0.258 mV
+     - 89
+     - yes
+   * - startup
+     - reference; gear, reltol 1e-2, KLU, chgtol 1e-13
+     - settling 4 and 4 cycles, disabled drive 0.147 and 0.145 V, no through-current, enable step 86.1 and 87.8 mV, pop 12.6 to 34.1 and 12.9 to 33.8 mV
+     - 461; 161
+     - gear, chgtol
+   * - sine
+     - reference; gear, reltol 1e-2, KLU, chgtol 1e-13
+     - gain error 0.640%; 0.833% (0.19 points against a tenth of 0.44)
+     - 228; 76
+     - gear, chgtol
+   * - iq
+     - reference; gear, reltol 1e-2, KLU, chgtol 1e-13
+     - 0.3441 mA; 0.3414 mA
+     - 95; 30
+     - gear, chgtol
+   * - eff
+     - reference; gear, reltol 1e-2, KLU, chgtol 1e-13
+     - 69.90%; 69.83%
+     - 325; 115
+     - gear, chgtol
+
+Device bypass skips a device's evaluation when its terminal voltages have barely moved. At reltol 1e-3 it held the loop's figures but moved psrr's output offset by 1.5 mV, so it is used nowhere. Bench core keeps gear at reltol 1e-2 without chgtol.
+
 Resistor ratio sigma
 --------------------
 
-``make resistor-sigma`` runs ``signoff sim signoff/receiver_driver.toml resistor_ratio --corner tt --samples 80 -j 2``, an operating point of the bias divider and the R1 and R3 string with OUT at VPWR/2, over 80 fixed-seed mismatch samples. With R3 and the lower V1REF leg as single strings of 11 units the ratio sigma was 0.101% (divider 0.073%, string 0.067%), 151 uV at OUT a sigma for a 300 mV rail step. With each of those legs as three parallel strings of 33 units it is 0.0457% (divider 0.0306%, string 0.0342%), 68.5 uV a sigma. Three sigma is then 206 uV at OUT, 63.3 dB of supply rejection, and the worst of the 80 samples is 159 uV (65.5 dB). R1 is unchanged, so its own capacitance does not move the loop's rows.
+``make resistor-sigma`` runs ``signoff sim signoff/receiver_driver.toml resistor_ratio --corner tt --samples 80 -j 2``, an operating point of the bias divider and the R1 and R3 string with OUT at VPWR/2, over 80 fixed-seed mismatch samples. With R3 and the lower V1REF leg as single strings of 11 units the ratio sigma was 0.101% (divider 0.073%, string 0.067%), 151 uV at OUT a sigma for a 300 mV rail step. With each of those legs as three parallel strings of 33 units it is 0.0457% (divider 0.0306%, string 0.0342%), 68.5 uV a sigma. Three sigma is then 206 uV at OUT, 63.3 dB of supply rejection, and the worst of the 80 samples is 159 uV (65.5 dB). R1 is unchanged, so its own capacitance does not move the loop's rows. The same command on the strings simulated as one string with ``m`` and ``mult`` of 3 (see Simulation cost) gave 0.0432%, three sigma 194 uV (63.8 dB).
 
 Crossings of the ranges
 -----------------------
