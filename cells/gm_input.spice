@@ -112,6 +112,22 @@ xmgb mgs mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81
 xmob mos mg VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 mult=2 m=2 $ 4 uA sink, two units, wide for weak inversion at 0.15 V
 xmoc IOUT SINKGATE mos VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ boosted cascode, low vt for 0.32 V
 
+* start-up of the unit gates
+* pg and mg each carry about 100 pF and 40 pF of unit gates, which the replica currents took
+* 12 us to slew after vdd rose at ss_cold. each node gets a pull that holds while a detector
+* copy of its units carries less than a quarter of their current, and lets go about 70 mV short
+* of the operating point, so it never acts in operation
+xsdet kp pg VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice the unit's w/l, 4 uA at the operating pg
+xsdn kp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the reference's w/l, 0.5 uA
+xsip ks kp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xsin ks kp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xspull pg ks VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 100 uA while pg starves the units
+xsdet2 km mg VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the sink unit's w/l, 4 uA at the operating mg
+xsup km IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA from the external reference, alive before pg
+xsip2 kmn km VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xsin2 kmn km VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xspull2 mg kmn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 uA while mg starves the sinks
+
 * sink booster
 xbt bt IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA tail
 xb1 b1 mgs bt VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ normal vt leaves room under boost

@@ -135,6 +135,9 @@ Transconductor output offset, fix
 Transconductor offset from mismatch
    With the systematic offset gone, mismatch still gave 85.7 nA of sigma over 40 samples at tt (about 70 mV at OUT a sigma), and in the loop's mismatch samples a part at three sigma held no pulse in some periods at the 90% point. The shares were found by putting a threshold shift on each device in turn, weighted by the kit's mismatch constant over the root of its area. The largest went to the low-threshold PMOS units (folding sources, replica units and the sink feeds), whose kit constant is 10.9 mV um against 5.86 for the regular-threshold PMOS. These units are now regular-threshold devices of w = 96 um, l = 16 um, the replica reference is two NMOS units into two PMOS units, the NMOS reference family and the output sinks are larger and kept in weak inversion at their 0.15 V drain voltage, and the positive input loads each have their own degeneration string. ``python3 benches/blocks/offset_sigma.py 40`` (40 fixed-seed samples of ``gm_dc`` at tt) gives a sigma of 17.1 nA, a fifth of before. The quiescent current rises by 1.9 uA.
 
+Start-up of the transconductor's unit gates
+   The larger units put about 100 pF on the PMOS unit gate (pg) and 40 pF on the sink gate (mg), and their replica currents took 12 us to slew them after VDD rose at ss_cold. In bench ``startup`` the first enable, 5 us after VDD settles, then released the presets onto a transconductor that was still starving its units: the 4-cycle mean of OUT stood 390 mV (400 kHz) and 789 mV (800 kHz) from its final value and took 7 and 10 cycles to settle, against 78 mV and 4 cycles before. Each gate now has a pull of about 100 uA that holds while a detector copy of its units carries less than a quarter of their current, and lets go about 70 mV short of the operating point. pg and mg then settle within 2 mV 6 us after VDD at ss_cold, and the first enable gives 78 and 90 mV and 4 and 5 cycles. The detectors draw 1 uA, and in operation the pulls are off, so ``gm_dc`` and ``stab`` read as before.
+
 Booster loops loaded by long current sources
    The first larger current sources ran just above their saturation voltage (sinks of w = 24 um, l = 20 um at 0.15 V, PMOS units of l = 16 to 20 um at 0.22 V), which put 0.3 to 0.8 pF of gate-drain capacitance on the folding and sink nodes and cut the booster margins to 7 and 15 degrees at tt. The sinks are now wide enough to stay in weak inversion, and both boosters are slower (34 fF became a 12 um square MIM on FOLDAMP, and a 10 um square MIM sits on SINKAMP), so they cross near 2 to 3 MHz. Degenerating the negative follower's source cut that loop to 45 degrees, so the negative side uses larger loads and no resistors. Regular-threshold booster loads could not reach the folding gate level (116 to 153 nA of systematic offset), so they stay low-threshold. The larger input pairs cost 13 degrees of the transconductor's margin, which a 17 kOhm Miller zero resistor (from 12 kOhm) gave back.
 
