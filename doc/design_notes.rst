@@ -133,7 +133,7 @@ Transconductor output offset, fix
    The offset came from matched devices running at different drain voltages. The NMOS unit that sets the PMOS unit current through the replica sat at 0.45 to 0.99 V against 0.29 V for the follower sinks it is compared with, so each PMOS unit ran 13 to 55 nA high, counted twice. The follower loops added 12 to 17 nA because their loads and followers sat at different voltages and widths. The reference unit now has its own cascode, the PMOS units sit at 0.22 V of drain-source voltage with long replica cascodes, the followers are built from fingers the size of their loads, and the boosters' loads sit near the gates they drive. The systematic offset in block bench ``gm_dc`` is 0.7 nA at tt, -0.8 nA at ss_cold and 1.7 nA at ff_hot.
 
 Transconductor offset from mismatch
-   With the systematic offset gone, mismatch still gave 85.7 nA of sigma over 40 samples at tt (about 70 mV at OUT a sigma), and in the loop's mismatch samples a part at three sigma held no pulse in some periods at the 90% point. The shares were found by putting a threshold shift on each device in turn, weighted by the kit's mismatch constant over the root of its area. The largest went to the low-threshold PMOS units (folding sources, replica units and the sink feeds), whose kit constant is 10.9 mV um against 5.86 for the regular-threshold PMOS. These units are now regular-threshold devices of w = 96 um, l = 16 um, the replica reference is two NMOS units into two PMOS units, the NMOS reference family and the output sinks are larger and kept in weak inversion at their 0.15 V drain voltage, and the positive input loads each have their own degeneration string. ``python3 benches/blocks/offset_sigma.py 40`` (40 fixed-seed samples of ``gm_dc`` at tt) gives a sigma of 17.1 nA, a fifth of before. The quiescent current rises by 1.9 uA.
+   With the systematic offset gone, mismatch still gave 85.7 nA of sigma over 40 samples at tt (about 70 mV at OUT a sigma), and in the loop's mismatch samples a part at three sigma held no pulse in some periods at the 90% point. The shares were found by putting a threshold shift on each device in turn, weighted by the kit's mismatch constant over the root of its area. The largest went to the low-threshold PMOS units (folding sources, replica units and the sink feeds), whose kit constant is 10.9 mV um against 5.86 for the regular-threshold PMOS. These units are now regular-threshold devices of w = 96 um, l = 16 um, the replica reference is two NMOS units into two PMOS units, the NMOS reference family and the output sinks are larger and kept in weak inversion at their 0.15 V drain voltage, and the positive input loads each have their own degeneration string. ``python3 benches/blocks/offset_sigma.py 40`` (40 fixed-seed samples of ``gm_dc`` at tt) gives a sigma of 17.1 nA, a fifth of before. The quiescent current rises by 1.9 uA. In 12 fixed-seed mismatch samples of bench ``loop`` at tt and 400 kHz (``signoff sim signoff/receiver_driver.toml loop --corner tt --samples 12 --at fsel=0``) the 10% and 90% points sat at 8.93 to 10.81% and 88.80 to 90.63% duty (sigma 0.58 points, against 10.03% and 89.92% without mismatch), every window held 100 pulses, and the gain error was -0.26 to +0.05%. Three sigma puts the 90% point at 91.7%, below the 92.6% where the earlier sample dropped a pulse.
 
 Start-up of the transconductor's unit gates
    The larger units put about 100 pF on the PMOS unit gate (pg) and 40 pF on the sink gate (mg), and their replica currents took 12 us to slew them after VDD rose at ss_cold. In bench ``startup`` the first enable, 5 us after VDD settles, then released the presets onto a transconductor that was still starving its units: the 4-cycle mean of OUT stood 390 mV (400 kHz) and 789 mV (800 kHz) from its final value and took 7 and 10 cycles to settle, against 78 mV and 4 cycles before. Each gate now has a pull of about 100 uA that holds while a detector copy of its units carries less than a quarter of their current, and lets go about 70 mV short of the operating point. pg and mg then settle within 2 mV 6 us after VDD at ss_cold, and the first enable gives 78 and 90 mV and 4 and 5 cycles. The detectors draw 1 uA, and in operation the pulls are off, so ``gm_dc`` and ``stab`` read as before.
