@@ -391,7 +391,7 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
      - 9.5 / 18.0 ns
      - 6.8 / 7.0 ns
      - ps_timing
-   * - MP and MN on resistance, without strap metal
+   * - MP and MN on resistance, without the metal of the output paths
      - 2.08 / 2.24 Ohm
      - 2.30 / 2.29 Ohm
      - 1.69 / 2.06 Ohm
@@ -400,18 +400,18 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
 Limits of use
 -------------
 
-Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. After the input has driven the loop beyond that range, where pulses are dropped, the loop takes about 35 us at 800 kHz to recover, and it can drop a pulse on the way (bench loop, the spans after its duty ramps). Near full scale the handshake's shortest pulse is reached without load current too. In mismatch sample 2 of the CI run the transconductor's offset put the 90% point at 92.6% duty at 400 kHz, and one period of the 100 held no pulse there.
+Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. After the input has driven the loop beyond that range, where pulses are dropped, the loop takes about 35 us at 800 kHz to recover, and it can drop a pulse on the way (bench loop, the spans after its duty ramps). Near full scale the handshake's shortest pulse is reached without load current too: at 92.6% duty at 400 kHz one period in 100 held no pulse. With mismatch the 10% and 90% points move by 0.58 points a sigma (12 samples of bench loop at tt, 400 kHz), so a part at three sigma sits at 91.7%.
 
 The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
-The drawn core is extracted with capacitance only. The metal of MP's and MN's 200 um source and drain straps is not simulated, and is estimated at about 1.2 Ohm in series with MP and 3 Ohm with MN, so the on resistances above are the devices' alone.
+The drawn core is extracted with capacitance only, so the on resistances above are the devices' alone. The metal of the output paths adds 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND (``make resistance``, from the drawn layout), which the simulations leave out.
 
 The trim reaches the top of its range (code 15) at ss_cold, where the untrimmed triangle is 20% low, and at the crossings of slow transistors with 5.5 V and of fast transistors with high R and C. The bottom code (1) is reached at ff_hot.
 
 Layout
 ------
 
-The power stage is drawn by ``layout/power_stage.py`` with klayout.db (42,881 um2). MP is 16 fingers of 200 um and MN 5 fingers of 200 um, each with both gate ends contacted, and MP, MN and their drivers sit in guard rings tied to VSS, which carries every substrate tap. The extracted netlist holds 100 MOSFETs against the schematic's 65, with 5 MIM capacitors and 5 resistors. The picture below is written from the GDS by ``layout/plot.py`` (``make layout``).
+The power stage is drawn by ``layout/power_stage.py`` with klayout.db (45,317 um2). MP is 16 fingers of 200 um and MN 5 fingers of 200 um, each with both gate ends contacted, and MP, MN and their drivers sit in guard rings tied to VSS, which carries every substrate tap. PVDD, OUT and PGND run as stripes in metal 2 to 4 across the fingers into one plate per net in metal 2 to 5, which carries the pin in metal 5. The extracted netlist holds 100 MOSFETs against the schematic's 65, with 5 MIM capacitors and 5 resistors, and the whole channel simulates it with its parallel fingers merged into 62 (``make extracted``). The picture below is written from the GDS by ``layout/plot.py`` (``make layout``).
 
 .. image:: power_stage_layout.png
    :width: 500px
