@@ -8,8 +8,8 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 * the handshake keeps under load
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
 .param nramp={16*fsel} tduty={nramp*tc+1n}
-* the ramps drop pulses at their far end, and the loop takes about 35 us to recover from that
-.param trecover={fsel*15u}
+* the ramps drop pulses at their far end, and the loop takes up to 55 us (ss_cold) to recover from that
+.param trecover={fsel*35u}
 .param w0={ten+tstart} tp3={w0+5*tc}
 .param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
 .param w2={tp2+tsettle+trecover} tp4={w2+101*tc}

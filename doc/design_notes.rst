@@ -367,3 +367,7 @@ After the transconductor was resized for its offset, only benches ``gm_dc`` and 
 
 Pulses dropped after the duty ramps
    At 800 kHz the 10% window opened 25 us after the ramp toward 4% duty, where the handshake cannot make the pulse and drops it. The loop was still recovering then (duty 12 to 14% in the ten periods before the window), and two or three periods near the start of the window held no pulse (98 or 99 of 100 at every corner), while the rest of the window held one in each. A comparator crossing of under 1 mV above V1 was too short for the capture flop. The DC windows after the ramps now open 15 us later, and every window holds 100 (bench loop at 800 kHz at tt, ss_cold and ff_hot).
+
+
+Recovery after the duty ramps at ss_cold
+   After the offset fix, bench loop at ss_cold and 800 kHz held no pulse in one period of the 10% window (99 of 100), also at reltol 1e-4. The duties before the window showed the loop still dropping pulses from the ramp toward 4% until about 44 us after it, and the window's first periods sat at the shortest pulse (9.55%) before the steady alternation of 9.4% and 10.9% set in near 55 us. The windows after the ramps now open 60 us after them (``trecover`` of 35 us), and the same run holds 100 pulses in both windows.
