@@ -8,8 +8,9 @@ core: dead time of the extracted power stage switched by the carousel, 10% and 9
 .param rload=33
 .csparam ten={ten} t1={t1} t2={t2} t3={t3} tend={tend} tc={tc} cycles={cycles}
 
-* solver settings, chosen against reltol 1e-4 on the default solver
-.options method=gear reltol=1e-2 klu
+* solver settings, chosen against reltol 1e-4 on the default solver at each corner and carrier;
+* gear at reltol 1e-2 read the least dead time at ss_cold 2.3 ns low, more than a tenth of its margin
+.options method=trap reltol=1e-3 klu chgtol=1e-13
 
 * supplies, 0.2 ohm each; the power rail ramps with the core already up, so both shifters start reset
 vbat bat 0 pwl(0 0 0.2u 0 1.2u {vpwr})

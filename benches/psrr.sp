@@ -24,7 +24,8 @@ vinn inn_src 0 0.9
 
 .include $ROOT/benches/channel.inc
 
-* a 300 mV step must move the output mean by well under 0.3 mV, which gear at reltol 1e-2 cannot resolve
+* a 300 mV step must move the output mean by well under 0.3 mV, which gear at reltol 1e-2 cannot resolve;
+* here the move scatters by up to 14 uV with the setting, at reltol 1e-3 as at 5e-4, 2.5e-4 and 1e-4
 .options method=trap reltol=1e-3 klu chgtol=1e-13
 
 .save out_pin phase vpwr_pin xdut.v1 i(vr1rep) c1rep i(vc1rep)

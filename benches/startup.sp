@@ -39,6 +39,10 @@ vinn inn_src 0 pwl(0 0.9 {tfull} 0.9 {tfull+1u} {0.9-0.05*vpwr} {tback} {0.9-0.0
 
 .include $ROOT/benches/channel.inc
 
+* gear, at reltol 1e-2 or 3e-3, read the largest gate drive while disabled 0.034 V
+* below reltol 1e-4 at ff_hot, more than a tenth of its margin
+.options method=trap reltol=1e-3 klu chgtol=1e-13
+
 .save out_pin phase filt rcvl xdut.v1 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
 + i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep)
 

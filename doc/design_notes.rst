@@ -347,7 +347,121 @@ The CI run with those settings took 201 CPU-minutes. The second comparison below
      - 325; 115
      - gear, chgtol
 
-Device bypass skips a device's evaluation when its terminal voltages have barely moved. At reltol 1e-3 it held the loop's figures but moved psrr's output offset by 1.5 mV, so it is used nowhere. Bench core keeps gear at reltol 1e-2 without chgtol.
+Device bypass skips a device's evaluation when its terminal voltages have barely moved. At reltol 1e-3 it held the loop's figures but moved psrr's output offset by 1.5 mV, so it is used nowhere. Bench core kept gear at reltol 1e-2 without chgtol until the comparison below.
+
+Both comparisons above were made at tt and 400 kHz alone. A run at ss_cold and 800 kHz then read the loop's least dead times about 3 ns low at its setting, so the benches with rows at every corner (loop, psrr, startup and core) were compared again at each corner and carrier, on the circuit as it stands after the transconductor's offset fix, its start-up pulls and the redrawn straps, with ``python3 benches/compare_settings.py BENCH CORNER FSEL`` (``signoff/power_stage.toml`` as fourth argument for core) and ``--candidate`` for each other setting. Up to 30 runs shared the 8 cores at once, so the CPU of these runs is not comparable and is left out. A dead time here is the least over every edge that the bench judges, whose margin is its distance above 30 ns; the greatest dead times sit more than 100 ns below their limit of 160 ns and moved by at most 1.0 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, carrier
+     - Reference (trapezoidal, reltol 1e-4, Sparse)
+     - Trapezoidal, reltol 1e-3, KLU, chgtol 1e-13
+     - Trapezoidal, reltol 5e-4, KLU, chgtol 1e-13
+   * - loop, tt, 400 kHz
+     - gain error -0.1375%, dead time rising 47.83 ns, falling 46.02 ns, triangle ratio 3.396, 100 pulses
+     - -0.1375%, 46.64 ns (1.19 low), 44.74 ns (1.28 low against a tenth of 1.60), 3.401, 100
+     - -0.1373%, 48.01 ns, 45.28 ns (0.74 low), 3.394, 100
+   * - loop, tt, 800 kHz
+     - -0.1404%, 47.83 ns, 46.02 ns, 3.362, 100, loaded duty 11.75 to 88.10%
+     - -0.1381%, 46.83 ns (1.00 low), 44.30 ns (1.72 low against 1.60), 3.360, 100, 11.72 to 88.09%
+     - -0.1432%, 47.77 ns, 45.04 ns (0.98 low), 3.370, 100, 11.69 to 88.10%
+   * - loop, ss_cold, 400 kHz
+     - -0.1884%, 52.77 ns, 50.62 ns, 3.311, 100
+     - -0.1912%, 49.94 ns (2.84 low against 2.28), 47.31 ns (3.32 low against 2.06), 3.303, 100
+     - -0.1878%, 52.69 ns, 48.92 ns (1.70 low against 2.06), 3.311, 100
+   * - loop, ss_cold, 800 kHz
+     - -0.1873%, 52.78 ns, 50.83 ns, 3.178, 100, 13.77 to 86.08%
+     - -0.1957%, 49.23 ns (3.55 low against 2.28), 48.70 ns (2.12 low against 2.08), 3.258, 100, 13.82 to 85.99%
+     - -0.1932%, 52.70 ns, 48.86 ns (1.97 low against 2.08), 3.192, 100, 13.62 to 86.07%
+   * - loop, ff_hot, 400 kHz
+     - -0.2069%, 42.87 ns, 41.53 ns, 3.468, 100
+     - -0.2067%, 42.91 ns, 41.02 ns (0.51 low against 1.15), 3.466, 100
+     - -0.2068%, 43.04 ns, 41.39 ns, 3.468, 100
+   * - loop, ff_hot, 800 kHz
+     - -0.2034%, 42.91 ns, 41.52 ns, 3.449, 100, 11.30 to 88.54%
+     - -0.2095%, 42.69 ns, 40.73 ns (0.79 low), 3.457, 100, 11.22 to 88.53%
+     - -0.2071%, 42.92 ns, 41.50 ns, 3.451, 100, 11.27 to 88.54%
+   * - psrr, tt, 400 kHz
+     - 91.39 dB (the output moved 8.1 uV for the 300 mV step)
+     - 88.06 dB (11.9 uV)
+     - 90.01 dB (9.5 uV), not taken
+   * - psrr, ss_cold, 400 kHz
+     - 111.75 dB (0.8 uV)
+     - 89.26 dB (10.3 uV)
+     - 103.61 dB (2.0 uV), not taken; reltol 2.5e-4 read 103.70 dB (2.0 uV)
+   * - psrr, ff_hot, 400 kHz
+     - 107.46 dB (1.3 uV)
+     - 92.24 dB (7.3 uV)
+     - 96.02 dB (4.7 uV), not taken
+   * - psrr, tt, ss_cold, ff_hot at 800 kHz (no row)
+     - 98.15, 99.63, 105.22 dB (3.7, 3.1, 1.6 uV)
+     - 88.10, 89.16, 102.17 dB (11.8, 10.5, 2.3 uV)
+     - 103.69, 86.81, 92.92 dB (2.0, 13.7, 6.8 uV), not taken; at tt reltol 2.5e-4 read 101.34 dB
+
+The loop's trapezoidal method at reltol 1e-3 read the least dead times at ss_cold 2.8 to 3.6 ns low and the least falling dead time at tt and 800 kHz 1.72 ns low, more than a tenth of their margins, so the loop now runs at reltol 5e-4, which holds every figure at every corner (worst, the least falling dead time at ss_cold and 800 kHz, 1.97 ns low against 2.08). A loop run at reltol 5e-4 took 378 and 417 s of analysis at ss_cold, against about 370 and 390 s at reltol 1e-3, and 422 and 477 s at tt (``signoff sim signoff/receiver_driver.toml loop --corner CORNER --samples 0 -j 2``, with at most seven runs on the 8 cores). ``trtol`` in an ``.options`` line changes nothing here: the configuration's ``set xtrtol=7`` sets it for the whole circuit when XSPICE devices are present (ngspice prints "Override trtol to 7 for xspice 'A' devices"), and loop runs with trtol 3 and 1.5 at ss_cold gave the same figures to the last digit.
+
+For the mismatch samples, gear at reltol 2e-2 and 5e-2 read the gain error at tt and 400 kHz as -0.1272% and -0.1273%, against -0.1375% in the reference, at about 0.9 times the CPU of reltol 1e-2; the samples keep reltol 1e-2.
+
+psrr's figure at the nominal corners is the output's move of a few microvolts for the 300 mV rail step, and that move scatters with the setting by up to 14 uV, at reltol 5e-4 and 2.5e-4 as at 1e-3, around the reference's own 0.8 to 8.1 uV. Tightening the tolerance does not bring the readings together (at ss_cold and 400 kHz reltol 5e-4 and 2.5e-4 read 103.6 and 103.7 dB against 111.8 dB at 1e-4; at ss_cold and 800 kHz reltol 5e-4 read 86.8 dB, below reltol 1e-3), so in decibels no setting short of the reference stays within a tenth of a margin of 30 to 50 dB, and the reference itself is not converged there. Measured in the output's move, which the row limits to 300 uV, every setting stays within 14 uV of the reference, under a twentieth of that limit. psrr keeps the trapezoidal method at reltol 1e-3. In the mismatch samples, where the row comes nearest its limit, the four samples of the CI's seeds at tt read 73.03, 65.79, 79.62 and 82.32 dB, against 72.56, 66.29, 79.98 and 81.89 dB in the reference (``signoff sim`` with ``--samples 4`` on the reference deck that ``compare_settings.py`` writes), each within a tenth of its margin (the worst, 0.49 dB against 0.63 dB in the second sample).
+
+Startup's gear read the largest gate drive while disabled 0.034 V low at ff_hot, and bench core's gear read the least dead time at ss_cold and 400 kHz 2.34 ns low, both more than a tenth of their margins. Both now use the trapezoidal method at reltol 1e-3 with chgtol 1e-13, which holds every figure at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, carrier
+     - Reference (trapezoidal, reltol 1e-4, Sparse)
+     - Gear, reltol 1e-2, KLU (startup with chgtol 1e-13)
+     - Trapezoidal, reltol 1e-3, KLU, chgtol 1e-13 (taken)
+   * - startup, tt, 400 kHz
+     - settling 4 cycles, largest drive while disabled 0.1466 V, no through-current
+     - 4, 0.1448 V, none
+     - 4, 0.1469 V, none
+   * - startup, tt, 800 kHz
+     - 4, 0.1466 V, none
+     - 4, 0.1446 V, none
+     - 4, 0.1469 V, none
+   * - startup, ss_cold, 400 kHz
+     - 4, 0.3632 V, none
+     - 4, 0.3569 V (0.0063 low against a tenth of 0.0137), none
+     - 4, 0.3609 V, none
+   * - startup, ss_cold, 800 kHz
+     - 4 to 5, 0.3617 V, none
+     - 4 to 5, 0.3549 V, none
+     - 4 to 5, 0.3600 V, none
+   * - startup, ff_hot, 400 kHz
+     - 4, 0.2646 V, none
+     - 4, 0.2302 V (0.0344 low against 0.0235), none
+     - 4, 0.2474 V (0.0172 low), none
+   * - startup, ff_hot, 800 kHz
+     - 4, 0.2547 V, none
+     - 4, 0.2206 V (0.0341 low against 0.0245), none; gear at reltol 3e-3 read 0.2206 V as well
+     - 4, 0.2381 V (0.0166 low), none
+   * - core, tt, 400 kHz
+     - dead time 46.00 to 49.57 ns
+     - 45.07 to 49.64 ns
+     - 45.97 to 49.58 ns
+   * - core, tt, 800 kHz
+     - 45.96 to 49.57 ns
+     - 44.63 to 49.56 ns (1.33 low against 1.60)
+     - 45.83 to 49.59 ns
+   * - core, ss_cold, 400 kHz
+     - 50.84 to 54.76 ns
+     - 48.50 to 54.60 ns (2.34 low against 2.08); with chgtol 1e-13 47.87 ns; at reltol 3e-3 50.80 ns, at about 1.3 times the CPU
+     - 50.43 to 54.81 ns
+   * - core, ss_cold, 800 kHz
+     - 50.80 to 54.75 ns
+     - 49.09 to 54.55 ns
+     - 50.58 to 54.79 ns
+   * - core, ff_hot, 400 kHz
+     - 41.41 to 44.38 ns
+     - 41.04 to 44.55 ns
+     - 41.39 to 44.39 ns
+   * - core, ff_hot, 800 kHz
+     - 41.34 to 44.38 ns
+     - 40.87 to 44.38 ns
+     - 41.33 to 44.39 ns
 
 Resistor ratio sigma
 --------------------
