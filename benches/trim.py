@@ -11,6 +11,8 @@ TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 
 NOMINAL_CODE = 8
 HIGHEST_CODE = 15
+# the carrier's DAC: 22 fixed mirror units and one unit a code, so 30 units at code 8
+FIXED_UNITS = 22
 SEARCH_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}
 LEAF_CELLS = ("carrier", "bias", "ota_n", "comparator", "sky130_fd_sc_hd__buf_2")
 PARENT_CELLS = ("integrator2",)
@@ -170,35 +172,50 @@ def half_peak_to_peak(times, values, start, stop):
     return (max(window) - min(window)) / 2
 
 
-def closest_code(measure, target, low=0, high=HIGHEST_CODE):
-    """Code whose measured value is closest to target, by bisection.
+def closest_code(measure, target, low=0, high=HIGHEST_CODE, first=NOMINAL_CODE):
+    """Code whose measured value is closest to target.
 
-    The values must change monotonically with the code, either way round.
-    Each code is measured at most once.
+    The triangle's amplitude goes as 1 / (FIXED_UNITS + code), so the value at `first` predicts
+    the code. Secant steps on the reciprocal of the value follow, and the search ends by walking
+    one code at a time until the target lies between two neighbouring codes or the range ends.
+    The values must change monotonically with the code, either way round. Each code is measured
+    at most once.
     """
     measured = {}
 
     def value(code):
         if code not in measured:
             result = float(measure(code))
-            if not math.isfinite(result):
-                raise BenchError(f"code {code} gave no value")
+            if not math.isfinite(result) or result <= 0.0:
+                raise BenchError(f"code {code} gave no positive value")
             measured[code] = result
         return measured[code]
 
-    rising = value(high) > value(low)
-    if value(high) == value(low):
-        raise BenchError("the trim does not change the value")
-    below, above = low, high
+    def clamp(code):
+        return max(low, min(high, int(round(code))))
+
+    previous = clamp(first)
+    current = clamp((FIXED_UNITS + previous) * value(previous) / target - FIXED_UNITS)
+    if current == previous:
+        current = previous + 1 if previous < high else previous - 1
     for _ in range(high - low):
-        if above - below <= 1:
+        if value(current) == value(previous):
+            raise BenchError("the trim does not change the value")
+        slope = (1.0 / value(current) - 1.0 / value(previous)) / (current - previous)
+        following = clamp(current + (1.0 / target - 1.0 / value(current)) / slope)
+        if abs(following - current) <= 1 or following in measured:
             break
-        middle = (below + above) // 2
-        if (value(middle) < target) == rising:
-            below = middle
-        else:
-            above = middle
-    return min((below, above), key=lambda code: abs(value(code) - target))
+        previous, current = current, following
+
+    rising = value(current) > value(previous) if current > previous else value(previous) > value(current)
+    code = min(measured, key=lambda known: abs(measured[known] - target))
+    below = value(code) < target
+    step = 1 if below == rising else -1
+    while low <= code + step <= high:
+        if (value(code + step) < target) != below:
+            return min((code, code + step), key=lambda known: abs(value(known) - target))
+        code += step
+    return code
 
 
 def subckt_names(path):

@@ -192,7 +192,7 @@ RISING = [0.755, 0.786, 0.816, 0.847, 0.878, 0.908, 0.939, 0.970,
           1.000, 1.031, 1.062, 1.092, 1.123, 1.153, 1.184, 1.215]
 
 
-def search(table, target):
+def search(table, target, most=6):
     calls = []
 
     def measure(code):
@@ -201,8 +201,13 @@ def search(table, target):
 
     code = trim.closest_code(measure, target)
     assert len(calls) == len(set(calls))
-    assert len(calls) <= 6
+    assert len(calls) <= most
     return code
+
+
+def carrier_table(scale, fixed=trim.FIXED_UNITS):
+    """Amplitudes of a carrier whose current is fixed + code units, scale at the nominal code."""
+    return [scale * (fixed + trim.NOMINAL_CODE) / (fixed + code) for code in range(16)]
 
 
 def closest(table, target):
@@ -224,6 +229,29 @@ def test_search_every_code_is_reachable():
     for code in range(16):
         assert search(RISING, RISING[code] + 0.001) == code
         assert search(RISING[::-1], RISING[code] - 0.001) == 15 - code
+
+
+@pytest.mark.parametrize("scale", [0.78, 0.85, 0.93, 1.0, 1.04, 1.12, 1.2])
+def test_search_of_a_carrier_takes_three_runs(scale):
+    table = carrier_table(scale)
+    assert search(table, 1.0, most=3) == closest(table, 1.0)
+
+
+@pytest.mark.parametrize("fixed", [15, 30])
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.2])
+def test_search_of_a_carrier_off_its_design(fixed, scale):
+    table = carrier_table(scale, fixed)
+    assert search(table, 1.0, most=5) == closest(table, 1.0)
+
+
+def test_search_ends_at_the_range():
+    assert search(carrier_table(0.5), 1.0, most=3) == 0
+    assert search(carrier_table(1.6), 1.0, most=3) == 15
+
+
+def test_search_with_negative_value_fails():
+    with pytest.raises(trim.BenchError):
+        trim.closest_code(lambda code: -1.0, 1.0)
 
 
 def test_search_with_dead_trim_fails():
