@@ -176,7 +176,7 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC9
      - serious
      - The resistor ratio sigma was 0.089%, and 2 of 80 operating-point samples fell below 60 dB of supply rejection.
-     - R3 and the lower V1REF leg are each three parallel strings of 33 units. Over 80 fixed-seed samples the ratio sigma is 0.0457%, three sigma 206 uV at OUT for a 300 mV step (63.3 dB), worst sample 65.5 dB. R1 and its capacitance are unchanged.
+     - R3 and the lower V1REF leg are each three parallel strings of 33 units, simulated as one string with ``m`` and ``mult`` of 3. Over 80 fixed-seed samples (``make resistor-sigma``) the ratio sigma is 0.0432%, three sigma 194 uV at OUT for a 300 mV step (63.8 dB), worst sample 204 uV (63.4 dB). R1 and its capacitance are unchanged.
      - ``make resistor-sigma`` (bench ``resistor_ratio``), recorded in the design notes; row ``supply_rejection_mismatch``.
    * - FC10
      - serious
