@@ -140,7 +140,7 @@ CMP, RDY_HI and RDY_LO are each captured in one flop on the falling clock edge, 
 Characteristics
 ---------------
 
-Trim code 8 unless the row searches the trim. The power stage is its extracted layout (capacitance only) in every bench, and the rest of the channel is schematic with estimated wire loads. Run: the CI run of these sources (``.ci/run``, which calls ``signoff run`` on ``signoff/receiver_driver.toml`` and ``signoff/power_stage.toml`` and leaves their tables in ``build/signoff/NAME/spec/table.md``). Each range runs over the three corners, both carriers and the mismatch samples where a row has them. Rows marked own are rows of the project's configuration beside the specification's.
+Trim code 8 unless the row searches the trim. The power stage is its extracted layout (capacitance only) in every bench, and the rest of the channel is schematic with estimated wire loads. Run: the CI run of commit 3368053 (``.ci/run`` on a clean clone, which calls ``signoff run`` on ``signoff/receiver_driver.toml`` and ``signoff/power_stage.toml`` and leaves their tables in ``build/signoff/NAME/spec/table.md``). Each range runs over the three corners, both carriers and the mismatch samples where a row has them. Rows marked own are rows of the project's configuration beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -152,13 +152,13 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - Bench
    * - Closed-loop gain error, untrimmed
      - within 2%
-     - -0.74 to -0.37%
-     - ff_hot
+     - -0.207 to -0.137%
+     - ff_hot, 800 kHz
      - loop
    * - Gain error with mismatch, 4 samples, tt, 400 kHz
      - within 2%
-     - -0.54 to -0.23%
-     -
+     - -0.232 to -0.042%
+     - sample 3
      - loop
    * - Carrier periods with exactly one pulse, of 100
      - 100
@@ -167,13 +167,13 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - loop
    * - Dead time, rising edges, with and without load current
      - 30 to 160 ns
-     - 42.8 to 55.1 ns
-     - ss_cold
+     - 42.9 to 55.0 ns
+     - ff_hot, 800 kHz
      - loop
    * - Dead time, falling edges
      - 30 to 160 ns
-     - 40.6 to 53.2 ns
-     - ff_hot
+     - 41.4 to 53.1 ns
+     - ff_hot, 400 kHz
      - loop
    * - Through-current
      - at most 1 mA
@@ -182,22 +182,22 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - loop
    * - Reference over error triangle
      - at least 2
-     - 3.27 to 3.47
+     - 3.19 to 3.47
      - ss_cold, 800 kHz
      - loop
    * - Duty range with one pulse a cycle under load, 800 kHz (reported)
      -
-     - 11.2 to 88.5% (13.7 to 87.7% at ss_cold)
+     - 11.3 to 88.5% (13.6 to 86.1% at ss_cold)
      - ss_cold
      - loop
    * - Dead time of the drawn core alone, 10% and 90% duty, load each way
      - 30 to 160 ns
-     - 40.9 to 54.7 ns
-     - ff_hot
+     - 41.3 to 54.8 ns
+     - ff_hot, 800 kHz
      - core
    * - Sine gain error, 5 kHz, half scale, tt
      - within 5%
-     - 0.54%
+     - 0.83%
      -
      - sine
    * - Triangle amplitude error after trim
@@ -207,8 +207,8 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - trim
    * - Triangle amplitude error after trim, 8 mismatch samples
      - within 10%
-     - -1.5 to +1.7%
-     - sample 5
+     - -0.6 to +1.9%
+     - sample 1
      - trim
    * - Triangle amplitude error untrimmed (reported)
      -
@@ -222,32 +222,32 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - trim
    * - DC supply rejection, 300 mV rail step
      - at least 60 dB
-     - 88.4 to 89.1 dB
-     - ff_hot
+     - 88.1 to 92.2 dB
+     - tt
      - psrr
    * - DC supply rejection, 4 mismatch samples
      - at least 60 dB
-     - 65.6 to 109.6 dB
+     - 65.8 to 82.3 dB
      - sample 2
      - psrr
    * - Quiescent current, 1.8 V and 3.6 V rails, idle, tt
      - at most 1.0 mA
-     - 0.348 mA
+     - 0.331 mA
      -
      - iq
    * - Integrator phase margins
      - at least 50 deg
-     - 62.2 to 96.0 deg
+     - 62.4 to 96.0 deg
      - ff_hot
      - stab
    * - Transconductor loops and boosters, phase margin
      - at least 50 deg (own rows)
-     - 62.3 to 80.1 deg
-     - tt, folding booster
+     - 53.6 to 75.5 deg
+     - ff_hot, output-sink booster
      - stab
    * - Preset followers, phase margin
      - at least 50 deg (own rows)
-     - 64.4 to 96.3 deg
+     - 64.4 to 100.9 deg
      - ff_hot, ota_n
      - stab
    * - Converter phase margin
@@ -267,12 +267,12 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - ref_settle
    * - Enable settling
      - at most 20 cycles
-     - 4 cycles
-     -
+     - 4 to 5 cycles
+     - ss_cold, 800 kHz
      - startup
    * - Highest drive while disabled
      - at most 0.5 V
-     - 0.002 to 0.356 V
+     - 0.003 to 0.361 V
      - ss_cold, both supplies falling
      - startup
    * - Through-current over enable toggles and supply ramps
@@ -282,12 +282,12 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      - startup
    * - Largest step of the receiver's 4-cycle mean at an EN toggle (reported)
      -
-     - 22.5 to 52.5 mV at enable, 6.1 to 23.8 mV at disable
+     - 19.4 to 53.4 mV at enable, 13.2 to 27.0 mV at disable
      -
      - startup
    * - Efficiency at 10 mW into the receiver, 5 kHz, tt (stretch)
      - at least 80%
-     - 69.6% (not met)
+     - 69.8% (not met)
      -
      - eff
 
@@ -296,7 +296,7 @@ The quiescent current does not include the logic, which draws nothing in d_cosim
 Block figures
 -------------
 
-Block benches at the three corners. The stability, converter, trim and ready-time figures are from the CI run; the others are from one ``signoff sim`` run a bench at the three corners on the same sources, because CI runs only the benches that a row uses. The transconductor's output offset with mismatch has a sigma of 69 nA (8 samples at tt), about 70 mV at the output.
+Block benches at the three corners. The stability, converter, trim, reference and ready-time figures are from the CI run of commit 3368053; the transconductor, OTA and comparator figures are from ``signoff sim signoff/receiver_driver.toml BENCH --corner CORNER --samples 0`` on the same sources, because CI runs only the benches that a row uses. The transconductor's output offset with mismatch has a sigma of 17.1 nA (``make offset-sigma``, 40 fixed-seed samples at tt), about 14 mV at the output.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +307,9 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
      - ff_hot
      - Bench
    * - First integrator phase margin, 400 / 800 kHz
-     - 70.1 / 71.1 deg
-     - 73.4 / 75.0 deg
-     - 62.2 / 63.6 deg
+     - 70.4 / 71.4 deg
+     - 73.8 / 75.4 deg
+     - 62.4 / 63.7 deg
      - stab
    * - Second integrator phase margin, 400 / 800 kHz
      - 78.3 / 80.9 deg
@@ -317,29 +317,29 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
      - 63.0 / 66.8 deg
      - stab
    * - Transconductor follower loops, phase margin
-     - 76.6 deg
-     - 80.1 deg
-     - 73.4 deg
+     - 64.1 deg
+     - 71.7 deg
+     - 56.7 deg
      - stab
    * - Folding and output-sink boosters, phase margin
-     - 62.3 / 64.2 deg
-     - 67.6 / 69.1 deg
-     - 62.6 / 62.9 deg
+     - 68.1 / 63.5 deg
+     - 75.5 / 71.5 deg
+     - 63.2 / 53.6 deg
      - stab
    * - Transconductance
-     - 3.984 uS
-     - 3.615 uS
-     - 4.461 uS
+     - 3.994 uS
+     - 3.621 uS
+     - 4.483 uS
      - gm_dc
    * - Transconductor output resistance at 0.33 V
-     - 6328 MOhm
-     - 9154 MOhm
-     - 2695 MOhm
+     - 13718 MOhm
+     - 15777 MOhm
+     - 7953 MOhm
      - gm_dc
    * - Transconductor output offset current
-     - -0.3 nA
-     - -2.9 nA
-     - -0.1 nA
+     - 0.7 nA
+     - -0.8 nA
+     - 1.7 nA
      - gm_dc
    * - ota_p CMRR at 0.33 / 0.6 V common mode
      - 88.9 / 88.0 dB
@@ -384,25 +384,25 @@ Block benches at the three corners. The stability, converter, trim and ready-tim
    * - Set or reset to ready, high side off / on
      - 9.6 / 16.1 ns
      - 12.4 / 20.0 ns
-     - 9.4 / 10.8 ns
+     - 9.3 / 11.4 ns
      - ps_timing
    * - Set or reset to ready, low side off / on
-     - 7.3 / 10.6 ns
+     - 7.4 / 13.3 ns
      - 9.5 / 18.0 ns
      - 6.8 / 7.0 ns
      - ps_timing
    * - MP and MN on resistance, without the metal of the output paths
      - 2.08 / 2.24 Ohm
-     - 2.30 / 2.29 Ohm
-     - 1.69 / 2.06 Ohm
+     - 2.30 / 2.28 Ohm
+     - 1.70 / 2.05 Ohm
      - ps_timing
 
 Limits of use
 -------------
 
-Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.7 to 87.7% at ss_cold and 11.2 to 88.5% at ff_hot. After the input has driven the loop beyond that range, where pulses are dropped, the loop takes about 35 us at 800 kHz to recover, and it can drop a pulse on the way (bench loop, the spans after its duty ramps). Near full scale the handshake's shortest pulse is reached without load current too: at 92.6% duty at 400 kHz one period in 100 held no pulse. With mismatch the 10% and 90% points move by 0.58 points a sigma (12 samples of bench loop at tt, 400 kHz), so a part at three sigma sits at 91.7%.
+Under load current the handshake limits the duty at 800 kHz. A low pulse against current out of OUT runs from F to D, seven clocks, and a high pulse against current into OUT runs from B to H, so with 0.4 VPWR across the receiver one pulse a cycle holds from 11.7 to 88.1% at tt, 13.6 to 86.1% at ss_cold and 11.3 to 88.5% at ff_hot (CI run of commit 3368053). After the input has driven the loop beyond that range, where pulses are dropped, the loop takes up to about 55 us at 800 kHz (ss_cold) to recover, and it can drop a pulse on the way (bench loop, the spans after its duty ramps). Near full scale the handshake's shortest pulse is reached without load current too: at 92.6% duty at 400 kHz one period in 100 held no pulse. With mismatch the 10% and 90% points move by 0.58 points a sigma (12 samples of bench loop at tt, 400 kHz), so a part at three sigma sits at 91.7%.
 
-The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
+The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup, CI run of commit 3368053). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
 The drawn core is extracted with capacitance only, so the on resistances above are the devices' alone. The metal of the output paths adds 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND (``make resistance``, from the drawn layout), which the simulations leave out.
 
@@ -419,4 +419,4 @@ The power stage is drawn by ``layout/power_stage.py`` with klayout.db (45,317 um
 Simulation notes
 ----------------
 
-The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. The whole-channel benches run with the gear method at reltol 1e-2 and the KLU solver, except loop and psrr, which run the trapezoidal method at reltol 1e-3 because the dead times and the supply rejection need it. Each choice comes from a comparison with reltol 1e-4 kept in the design notes. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.
+The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. The whole-channel benches sine, iq and eff and the loop's mismatch samples run with the gear method at reltol 1e-2 and the KLU solver. Bench loop runs the trapezoidal method at reltol 5e-4, and psrr, startup and core at reltol 1e-3, because their dead times, supply rejection and peak drives need it. Each choice comes from a comparison with reltol 1e-4 kept in the design notes. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.

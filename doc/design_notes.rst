@@ -165,8 +165,14 @@ Simulation cost
 Parallel units simulated one by one
    Device evaluation is two thirds of a whole-channel run's CPU, and the channel held about 360 MOSFETs, 103 of them unit devices of the carrier's mirrors and 38 parallel fingers of the extracted core. Each group of parallel units of one size is now one instance with ``m`` for its current and ``mult`` for its mismatch, which the kit divides by the root of ``mult``, so a group carries the summed units' statistics. This applies to the carrier's mirror and DAC groups and to the transconductor's unit groups, and ``layout/merge_parallel.py`` merges the parallel fingers of Magic's extraction of the drawn core into the netlist that the whole channel simulates (100 MOSFETs become 62). On a 40 us loop run at tt the output edges moved by under 0.1 ns and the CPU fell by 35%. The untrimmed triangle sigma stayed at 1.7% over 8 trim samples. The three parallel strings of R3 and of the lower V1REF leg are simulated as one string of units with ``m`` and ``mult`` of 3, the same to first order in mismatch, which removed 264 nodes. ``make resistor-sigma`` then gave a ratio sigma of 0.0432% (divider 0.0322%, string 0.0319%), 64.8 uV at OUT a sigma, three sigma 194 uV (63.8 dB), and a worst sample of 204 uV (63.4 dB).
 
+Trim search
+   The trim bench bisected the codes at 27 C: both ends and four codes between, then the chosen code and code 8 at the corner, eight simulations a run over 14 runs in CI. The carrier's current is 22 fixed units and one unit a code, so the amplitude at code 8 predicts the code; the search now measures code 8, then the predicted code, takes secant steps on the reciprocal of the amplitude while they move by more than one code, and walks one code to close the bracket. ``signoff sim signoff/receiver_driver.toml trim --corner ss_cold --samples 0 -j 2`` chose the same codes with the same figures in six simulations a run, and its CPU fell from 89.0 to 55.6 s. At tt the search and the corner share their conditions, so a run takes three.
+
+Where a loop run's CPU goes
+   A 60 us run of bench loop at tt and 400 kHz (24 carrier cycles, reltol 5e-4, with ``rusage all`` added in a scratch copy of the deck) took 10,855 timepoints, 1,267 of them rejected, and 48,724 Newton iterations, 4.4 a timepoint, on 2,327 circuit equations. Loading the devices took 65% of its 42 s and factoring the matrix 17%. The same run with abstol 1e-10 and vntol 1e-5 took 48,324 iterations, so the iterations are not set by the small currents of the bias network. Of about 450 timepoints a cycle, about 250 are the logic's 10 ns step (below).
+
 Step limit of the logic
-   d_cosim cannot take back a step of Icarus, so the logic's output delay and the largest timestep are both 10 ns, and about 250 of a loop cycle's 350 timepoints at 400 kHz come from that limit. A 40 ns delay and step saved 11% and would add 30 ns to every handshake step, so it was not taken. A 40 ns step with the 10 ns delay stops with a time reversal in Icarus.
+   d_cosim cannot take back a step of Icarus, so the logic's output delay and the largest timestep are both 10 ns, and about 250 of a loop cycle's 350 timepoints at 400 kHz and reltol 1e-3 come from that limit. A 40 ns delay and step saved 11% and would add 30 ns to every handshake step, so it was not taken. A 40 ns step with the 10 ns delay stops with a time reversal in Icarus.
 
 Solver settings
 ---------------

@@ -146,7 +146,7 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC3
      - serious
      - The 10% to 90% step charged the 470 nF damper, so load current still flowed when the 90% window opened and low pulses ran F to D. The drops at ss_cold and 400 kHz had the same cause: the window opened while OUT was still recovering from the step.
-     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node. At 800 kHz the DC windows open 40 us after the duty ramps toward full scale, which drop pulses at their far end and leave the loop about 35 us to recover.
+     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node. At 800 kHz the DC windows open 60 us after the duty ramps toward full scale, which drop pulses at their far end; the loop takes up to about 55 us (ss_cold) to recover.
      - ``loop.pulses`` at every corner and carrier (row ``one_pulse_per_cycle``).
    * - FC4
      - serious
@@ -201,5 +201,5 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC14
      - minor
      - A whole-channel run took 2.3 s of CPU a carrier cycle and CI 197 CPU-minutes.
-     - Each whole-channel bench takes the solver settings of a recorded comparison with reltol 1e-4, and every span that no figure needs was cut.
-     - The comparison in the design notes; ``loop.cpu_s_per_cycle``; the CI time in the README.
+     - Each whole-channel bench and bench core takes the solver settings of a recorded comparison with reltol 1e-4 at each corner and carrier, every span that no figure needs was cut, parallel units and the extracted core's parallel fingers are simulated as one instance each, and the trim search starts at the predicted code. The CI run of commit 3368053 took 110.7 CPU-minutes (18 minutes on 8 cores), still above the 100 aimed at; bench loop takes 58 of them. Open in ``signoff/pending``.
+     - The comparisons in the design notes; ``loop.cpu_s_per_cycle``; the CI time in the README.

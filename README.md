@@ -14,29 +14,29 @@ carousel <--RDY_HI,LO---------------- [ready sensors] <-- gate-source voltage of
 
 ## Results
 
-Figures from the CI run of these sources (`.ci/run` on a clean clone, which calls `signoff run` on `signoff/receiver_driver.toml` and `signoff/power_stage.toml`), over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. The power stage is drawn (`layout/power_stage.py`) and every bench simulates its extracted netlist, with capacitance only. The rest of the channel is schematic with estimated wire loads. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
+Figures from the CI run of commit 3368053 (`.ci/run` on a clean clone, which calls `signoff run` on `signoff/receiver_driver.toml` and `signoff/power_stage.toml`), over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. The power stage is drawn (`layout/power_stage.py`) and every bench simulates its extracted netlist, with capacitance only. The rest of the channel is schematic with estimated wire loads. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
 
 | Figure | Limit | Result | Met |
 |---|---|---|---|
-| Closed-loop gain error, untrimmed (`loop.gain_err_pct`) | within 2% | -0.74 to -0.37%, with mismatch -0.54 to -0.23% | yes |
+| Closed-loop gain error, untrimmed (`loop.gain_err_pct`) | within 2% | -0.207 to -0.137%, with mismatch -0.232 to -0.042% | yes |
 | Carrier periods with exactly one pulse, of 100 (`loop.pulses`) | 100 | 100 | yes |
-| Dead time, rising and falling (`loop.dt_rise_ns`, `dt_fall_ns`) | 30 to 160 ns | 40.6 to 55.1 ns | yes |
-| Dead time of the drawn core alone (`core.dt_ns`) | 30 to 160 ns | 40.9 to 54.7 ns | yes |
+| Dead time, rising and falling (`loop.dt_rise_ns`, `dt_fall_ns`) | 30 to 160 ns | 41.4 to 55.0 ns | yes |
+| Dead time of the drawn core alone (`core.dt_ns`) | 30 to 160 ns | 41.3 to 54.8 ns | yes |
 | Through-current (`loop.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Triangle ratio (`loop.tri_ratio`) | at least 2 | 3.27 to 3.47 | yes |
-| Sine gain at 5 kHz, half scale, tt (`sine.gain_err_pct`) | within 5% | 0.54% | yes |
-| Triangle amplitude after trim (`trim.tri_err_pct`) | within 10% | -2.0 to +0.4%, with mismatch -1.5 to +1.7% | yes |
-| DC supply rejection (`psrr.psrr_db`) | at least 60 dB | 88.4 to 89.1 dB, with mismatch 65.6 to 109.6 dB | yes |
-| Quiescent current, tt, without the logic (`iq.iq_ma`) | at most 1.0 mA | 0.348 mA | yes |
-| Integrator phase margins (`stab.pm1_deg`, `pm2_deg`) | at least 50 deg | 62.2 to 96.0 deg | yes |
-| Enable settling (`startup.settle_cycles`) | at most 20 cycles | 4 | yes |
-| Drive while disabled (`startup.off_drive_v`) | at most 0.5 V | 0.002 to 0.356 V | yes |
+| Triangle ratio (`loop.tri_ratio`) | at least 2 | 3.19 to 3.47 | yes |
+| Sine gain at 5 kHz, half scale, tt (`sine.gain_err_pct`) | within 5% | 0.83% | yes |
+| Triangle amplitude after trim (`trim.tri_err_pct`) | within 10% | -2.0 to +0.4%, with mismatch -0.6 to +1.9% | yes |
+| DC supply rejection (`psrr.psrr_db`) | at least 60 dB | 88.1 to 92.2 dB, with mismatch 65.8 to 82.3 dB | yes |
+| Quiescent current, tt, without the logic (`iq.iq_ma`) | at most 1.0 mA | 0.331 mA | yes |
+| Integrator phase margins (`stab.pm1_deg`, `pm2_deg`) | at least 50 deg | 62.4 to 96.0 deg | yes |
+| Enable settling (`startup.settle_cycles`) | at most 20 cycles | 4 to 5 | yes |
+| Drive while disabled (`startup.off_drive_v`) | at most 0.5 V | 0.003 to 0.361 V | yes |
 | Through-current at enable and supply ramps (`startup.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Efficiency at 10 mW, tt (`eff.eff_pct`, stretch) | at least 80% | 69.6% | no |
+| Efficiency at 10 mW, tt (`eff.eff_pct`, stretch) | at least 80% | 69.8% | no |
 | Logic bench, reset test, slack, route violations | no failure, no unknown, slack 0 or more, no violation | 0, 0, 0.10 ns or more, 0 | yes |
 | Drawn core: DRC, LVS, planted layout fault | zero errors, a match, caught | zero errors, a match, caught | yes |
 
-The quiescent current sums the simulated rails and leaves out the logic, which draws nothing in d_cosim, until the logic's share is taken from the flow's power report. Block figures, the rows of the project's own (booster, preset-follower and converter phase margins, the carrier's step on V2, the references at enable, the power stage's ready time) and the figures that are only reported (the duty range under load at 800 kHz, 11.2 to 88.5% at tt and ff_hot and 13.7 to 87.7% at ss_cold, and the largest step of the receiver's 4-cycle mean at an EN toggle, 6 to 53 mV) are in the datasheet.
+The quiescent current sums the simulated rails and leaves out the logic, which draws nothing in d_cosim, until the logic's share is taken from the flow's power report. Block figures, the rows of the project's own (booster, preset-follower and converter phase margins, the carrier's step on V2, the references at enable, the power stage's ready time) and the figures that are only reported (the duty range under load at 800 kHz, 11.3 to 88.5% at tt and ff_hot and 13.6 to 86.1% at ss_cold, and the largest step of the receiver's 4-cycle mean at an EN toggle, 13 to 53 mV) are in the datasheet.
 
 The THD+N and model agreement rows wait for the real-number model. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
@@ -55,7 +55,7 @@ python3 -m pip install pytest numpy
 make sim
 ```
 
-`make sim` builds the logic and the drawn power stage, then runs benches loop, sine and iq at tt whatever each of them prints, and exits with the worst status. It takes about 30 minutes of CPU, about 15 minutes on two cores or more.
+`make sim` builds the logic and the drawn power stage, then runs benches loop, sine and iq at tt whatever each of them prints, and exits with the worst status. It takes about 17 minutes of CPU and about 11 minutes on two cores or more (estimated from the CI run of commit 3368053: loop at tt 406 and 456 s of analysis, sine 86 s, iq 43 s).
 
 ## Commands
 
@@ -88,4 +88,4 @@ CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make t
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and the layout's picture |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 
-The CI run of these sources took 28 minutes on this machine (8 cores) and 201 minutes of CPU (`time make test` in `.ci/run`). A machine with 2 cores would need about 100 minutes, within CI's two hours but twice the 100 CPU-minutes aimed at. Bench loop takes most of it, because its dead times need reltol 1e-3 with the trapezoidal method (2.2 to 3.0 s of CPU a carrier cycle, listed in `signoff/pending`).
+The CI run of commit 3368053 (`.ci/run` on a clean clone beside `../shared`, with an empty HOME) was green: `signoff/power_stage.toml` ended SIGNOFF PASS and `signoff/receiver_driver.toml` SIGNOFF OPEN, with only the model's two rows open. `time make test` took 18 minutes on this machine (8 cores) and 110.7 minutes of CPU (109.4 user, 1.3 system), above the 100 CPU-minutes aimed at, so a machine with 2 cores would need about 56 minutes. Bench loop takes 58 of them (six nominal runs at reltol 5e-4, 43 minutes, and four mismatch samples, 15 minutes), startup 21, psrr 12, and everything else 20. This stays open in `signoff/pending`.
