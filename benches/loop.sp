@@ -60,7 +60,8 @@ vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {
 .include $ROOT/benches/channel.inc
 
 * dead times scatter by 3 ns from edge to edge under gear at reltol 1e-2, against 0.2 ns at reltol 1e-4;
-* at reltol 1e-3 the least dead time at ss_cold reads 2.8 to 3.3 ns low, more than a tenth of its margin
+* at reltol 1e-3 the least dead times read up to 3.6 ns low at ss_cold and 1.7 ns at tt and 800 kHz,
+* more than a tenth of their margins
 .options method=trap reltol=5e-4 klu chgtol=1e-13
 
 .save out_pin phase xdut.v1 xdut.v2 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin

@@ -207,7 +207,7 @@ def closest_code(measure, target, low=0, high=HIGHEST_CODE, first=NOMINAL_CODE):
             break
         previous, current = current, following
 
-    rising = value(current) > value(previous) if current > previous else value(previous) > value(current)
+    rising = (value(current) > value(previous)) == (current > previous)
     code = min(measured, key=lambda known: abs(measured[known] - target))
     below = value(code) < target
     step = 1 if below == rising else -1
