@@ -1,12 +1,9 @@
 .subckt power_stage SET_HI RST_HI SET_LO RST_LO RDY_HI RDY_LO OUT PVDD PGND VPWR VDD VSS
 
 * output devices
-* mp is split into four instances because the kit's model bins end at 1.01 mm of width
-XMP1 OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4 $ 3.2 mm in four parts, ron 2.35 ohm at 3 v
-XMP2 OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4 $ second quarter of mp
-XMP3 OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4 $ third quarter of mp
-XMP4 OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4 $ last quarter of mp
-XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=290 as=290 pd=2058 ps=2058 $ 1 mm, ron 2.3 ohm at 3 v
+* one instance each, fingers as drawn, so that benches can read the channel currents of xmp and xmn
+XMP OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=36 as=40.5 pd=200.36 ps=225.405 mult=16 m=16 $ 3.2 mm in 200 um fingers, ron 2.35 ohm at 3 v
+XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=43.2 as=43.2 pd=240.432 ps=240.432 mult=5 m=5 $ 1 mm in 200 um fingers, ron 2.3 ohm at 3 v
 
 * level shifters
 XSHIFT_HI SET_HI RST_HI clear q_hi qb_hi VPWR VSS level_shifter

@@ -7,13 +7,17 @@ join the same two nets as source and drain, either way round. The merged
 instance carries m for the current and mult for the kit's mismatch, which it
 divides by sqrt(mult), and each finger's mean junction area and perimeter, with
 source and drain swapped for fingers drawn the other way round. Every other
-line is copied as it is.
+line is copied as it is. The output devices are named XMP and XMN, with OUT as
+drain, as in the schematic, so that a bench can read their channel currents by
+name and sign.
 """
 
 import sys
 from pathlib import Path
 
 JUNCTIONS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+# name: gate and channel nets of each output device
+OUTPUT_DEVICES = {"XMP": ("gate_p", frozenset(("OUT", "PVDD"))), "XMN": ("gate_n", frozenset(("OUT", "PGND")))}
 
 
 class NetlistError(ValueError):
@@ -54,8 +58,11 @@ def number(text):
     return float(text.rstrip("u"))
 
 
-def merged_line(fingers):
-    name, drain, gate, source, bulk, model, sizes = fingers[0]
+def merged_line(fingers, name=None, drain=None):
+    first, first_drain, gate, first_source, bulk, model, sizes = fingers[0]
+    name = name or first
+    drain = drain or first_drain
+    source = first_source if drain == first_drain else first_drain
     count = len(fingers)
     totals = {key: 0.0 for key in JUNCTIONS}
     for _, finger_drain, _, _, _, _, finger_sizes in fingers:
@@ -91,7 +98,15 @@ def merge(text):
             groups[key] = []
             order.append(key)
         groups[key].append(device)
-    merged = [item if isinstance(item, str) else merged_line(groups[item]) for item in order]
+    names = {}
+    for name, (gate, channel) in OUTPUT_DEVICES.items():
+        found = [key for key in groups if key[1] == gate and key[3] == channel]
+        if len(found) > 1:
+            raise NetlistError(f"{name} is drawn as {len(found)} kinds of finger, which merge into more than one device")
+        if found:
+            names[found[0]] = name
+    merged = [item if isinstance(item, str)
+              else merged_line(groups[item], names.get(item), "OUT" if item in names else None) for item in order]
     before = sum(len(group) for group in groups.values())
     return merged, before, len(groups)
 
@@ -103,6 +118,9 @@ def main():
     lines, before, after = merge(source.read_text())
     if before == 0:
         raise SystemExit(f"merge_parallel: {source} holds no MOSFET")
+    missing = [name for name in OUTPUT_DEVICES if not any(line.startswith(name + " ") for line in lines)]
+    if missing:
+        raise SystemExit(f"merge_parallel: {source} has no output device {', '.join(missing)}")
     header = f"* written by layout/merge_parallel.py from {source.name}: {before} MOSFETs merged into {after}"
     target.write_text("\n".join([header] + lines) + "\n")
     print(f"merge_parallel: {before} MOSFETs in {source}, {after} in {target}")

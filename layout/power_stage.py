@@ -290,8 +290,8 @@ def build(path=OUTPUT):
         raise ValueError("the capacitors run into the low-voltage section")
 
     # output devices left of the rows, each mirrored so that its gate strap faces the rows
-    mp_w = sum(x[3]["w"] for x in outputs if x[0].startswith("xmp"))
-    mn_w = sum(x[3]["w"] for x in outputs if x[0].startswith("xmn"))
+    mp_w = sum(x[3]["w"] * x[3].get("m", 1) for x in outputs if x[0].startswith("xmp"))
+    mn_w = sum(x[3]["w"] * x[3].get("m", 1) for x in outputs if x[0].startswith("xmn"))
     mp = Mos("mp", "sky130_fd_pr__pfet_g5v0d10v5", "OUT", "gate_p", "PVDD", "PVDD", mp_w, 0.5, round(mp_w / OUTPUT_FINGER), True)
     mn = Mos("mn", "sky130_fd_pr__nfet_g5v0d10v5", "OUT", "gate_n", "PGND", "VSS", mn_w, 0.5, round(mn_w / OUTPUT_FINGER), True)
     middle = (n_tap_y + cap_y) / 2

@@ -67,3 +67,41 @@ def test_no_mosfet_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["merge_parallel.py", str(source), str(tmp_path / "out.spice")])
     with pytest.raises(SystemExit):
         mp.main()
+
+
+OUTPUT_STAGE = """.subckt power_stage OUT gate_p gate_n PVDD PGND VSS
+X7 OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 ad=2 pd=5 as=3 ps=7 w=20 l=0.5
+X8 PVDD gate_p OUT PVDD sky130_fd_pr__pfet_g5v0d10v5 ad=3 pd=7 as=2 ps=5 w=20 l=0.5
+X9 PGND gate_n OUT VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=5 as=4 ps=9 w=20 l=0.5
+X2 OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 ad=4 pd=9 as=2 ps=5 w=20 l=0.5
+X3 gate_p gate_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=2 l=0.5
+.ends power_stage
+"""
+
+
+def test_output_devices_take_their_names():
+    lines, before, after = mp.merge(OUTPUT_STAGE)
+    assert (before, after) == (5, 3)
+    names = [line.split()[0] for line in device_lines(lines)]
+    assert names == ["XMP", "XMN", "X3"]
+    assert "m=2" in device_lines(lines)[0] and "m=2" in device_lines(lines)[1]
+    # the first nmos finger is drawn with its drain on PGND; the merged device has OUT as drain,
+    # with each finger's OUT-side area as its drain area
+    assert device_lines(lines)[1].split()[1:4] == ["OUT", "gate_n", "PGND"]
+    nmos = dict(word.split("=") for word in device_lines(lines)[1].split()[6:])
+    assert (float(nmos["ad"]), float(nmos["as"])) == (4, 2)
+    sizes = dict(word.split("=") for word in device_lines(lines)[0].split()[6:])
+    assert (float(sizes["ad"]), float(sizes["as"]), float(sizes["pd"]), float(sizes["ps"])) == (2, 3, 5, 7)
+
+
+def test_output_device_of_two_finger_kinds_fails():
+    with pytest.raises(mp.NetlistError):
+        mp.merge(OUTPUT_STAGE.replace("ad=3 pd=7 as=2 ps=5 w=20", "ad=3 pd=7 as=2 ps=5 w=21"))
+
+
+def test_missing_output_device_fails(tmp_path, monkeypatch):
+    source = tmp_path / "core.spice"
+    source.write_text(OUTPUT_STAGE.replace("gate_n OUT VSS", "gate_n net1 VSS").replace("OUT gate_n PGND", "net1 gate_n PGND"))
+    monkeypatch.setattr(sys, "argv", ["merge_parallel.py", str(source), str(tmp_path / "out.spice")])
+    with pytest.raises(SystemExit):
+        mp.main()
