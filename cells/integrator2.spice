@@ -16,8 +16,8 @@ xprep V2 run VG2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=1
 xc2 VG2 V2 sky130_fd_pr__cap_mim_m3_1 w=104.7 l=104.7 $ 22 pF
 xr2 V1 VG2 VSS sky130_fd_pr__res_high_po w=1 l=417.5 $ 136k, zero at 53 kHz
 xr2b r2x VG2 VSS sky130_fd_pr__res_high_po w=1 l=417.5 $ second 136k for 800 kHz
-xrngn V1 RANGE r2x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2k, 1.5% of R2
-xrngp V1 rangeb r2x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2k, 1.5% of R2
+xrngn V1 RANGE r2x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4k at tt, 6.3k at ss_cold (4.6% of its r2)
+xrngp V1 rangeb r2x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4k at tt, 6.3k at ss_cold (4.6% of its r2)
 
 .ends integrator2_core
 
