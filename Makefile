@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout resistance extracted sim test unit signoff resistor-sigma offset-sigma crossings clean
+.PHONY: all logic layout resistance extracted sim test unit signoff resistor-sigma offset-sigma crossings duty-range clean
 
 all: logic
 
@@ -50,6 +50,11 @@ resistor-sigma:
 # transconductor offset sigma from 40 fixed-seed mismatch samples, outside CI
 offset-sigma:
 	$(PYTHON) benches/blocks/offset_sigma.py 40
+
+# the duty range that the handshake keeps under load at 800 kHz, from bench loop with its loaded
+# points ramped toward full scale, outside CI
+duty-range: logic build/extracted/power_stage_merged.spice
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --samples 0 --at fsel=1 --at ramps=1
 
 # block benches at the crossings of the ranges, outside CI
 crossings: logic build/extracted/power_stage_merged.spice

@@ -3,13 +3,15 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 .param fc={400k*(1+fsel)} tc={1/fc}
 
 * timeline: zero input, then 80% with 0.4 vpwr across the receiver (45 mA out of OUT at 3.6 V),
-* ramped to 96% at 800 kHz, then 90% in DC steady state, then 20% with the current into OUT, ramped
-* to 4% at 800 kHz, then 10% in DC steady state; the loaded points sit inside the duty range that
-* the handshake keeps under load
+* then 90% in DC steady state, then 20% with the current into OUT, then 10% in DC steady state; the
+* loaded points sit inside the duty range that the handshake keeps under load, and each DC point is
+* entered from the loaded point next to it, because a larger step leaves the loop dropping pulses
+* near the shortest pulse for about 40 us at 800 kHz
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
-.param nramp={16*fsel} tduty={nramp*tc+1n}
-* the ramps drop pulses at their far end, and the loop takes up to 55 us (ss_cold) to recover from that
-.param trecover={fsel*35u}
+* with ramps=1 (make duty-range, at 800 kHz) each loaded point is then ramped toward 96% and 4%,
+* which drops pulses at its far end, and the loop takes up to 55 us (ss_cold) to recover from that
+.param ramps=0
+.param nramp={16*fsel*ramps} tduty={nramp*tc+1n} trecover={fsel*ramps*35u}
 .param w0={ten+tstart} tp3={w0+5*tc}
 .param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
 .param w2={tp2+tsettle+trecover} tp4={w2+101*tc}
@@ -29,7 +31,7 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} 1 {vdd})
 vfsel fsel_src 0 {vdd*fsel}
 
 * input per side, in units of vpwr: 0.0375 for 80%, 0.0575 for 96%, 0.05 for 90%
-.param load={0.0375*vpwr} top={(0.0375+0.02*fsel)*vpwr} full={0.05*vpwr}
+.param load={0.0375*vpwr} top={(0.0375+0.02*fsel*ramps)*vpwr} full={0.05*vpwr}
 vinp inp_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9+load} {r3} {0.9+load} {r3+tduty} {0.9+top}
 + {tp2+tramp} {0.9+full} {tp4} {0.9+full} {tp4+tramp} {0.9-load} {r4} {0.9-load}
 + {r4+tduty} {0.9-top} {tp1+tramp} {0.9-full} 1 {0.9-full})
@@ -41,17 +43,17 @@ vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-load} {r3} {0.9-load} {r3+td
 * output mean at p1 and p2
 vdcb dcb 0 pwl(0 {0.5*vpwr}
 + {tp3} {0.5*vpwr} {tp3+tramp} {-0.8*vpwr} {tp3+tboost} {-0.8*vpwr} {tp3+tboost+tramp} {0.4*vpwr}
-+ {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.16*fsel)*vpwr}
++ {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.16*fsel*ramps)*vpwr}
 + {tp2+tramp} {2.1*vpwr} {tp2+tboost} {2.1*vpwr} {tp2+tboost+tramp} {0.9*vpwr}
 + {tp4} {0.9*vpwr} {tp4+tramp} {1.8*vpwr} {tp4+tboost} {1.8*vpwr} {tp4+tboost+tramp} {0.6*vpwr}
-+ {r4} {0.6*vpwr} {r4+tduty} {(0.6-0.16*fsel)*vpwr}
++ {r4} {0.6*vpwr} {r4+tduty} {(0.6-0.16*fsel*ramps)*vpwr}
 + {tp1+tramp} {-1.1*vpwr} {tp1+tboost} {-1.1*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
 + 1 {0.1*vpwr})
 
 * damper return: moved with the output mean, so that no damper current flows when a window starts
-vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {(0.3+0.16*fsel)*vpwr}
+vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {(0.3+0.16*fsel*ramps)*vpwr}
 + {tp2+tramp} {0.4*vpwr} {tp4} {0.4*vpwr} {tp4+tramp} {-0.3*vpwr}
-+ {r4} {-0.3*vpwr} {r4+tduty} {-(0.3+0.16*fsel)*vpwr} {tp1+tramp} {-0.4*vpwr}
++ {r4} {-0.3*vpwr} {r4+tduty} {-(0.3+0.16*fsel*ramps)*vpwr} {tp1+tramp} {-0.4*vpwr}
 + 1 {-0.4*vpwr})
 
 * the DC block and the damper start at the output mean

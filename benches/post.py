@@ -66,7 +66,9 @@ def edge_levels(vpwr):
 def loop(folder, vpwr, fsel):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
     windows = wf.read_windows(os.path.join(folder, "run.log"))
-    for name in ("p0", "p1", "p2", "p3", "p4") + (("r3", "r4") if fsel else ()):
+    # the duty ramps run only in make duty-range, and the deck echoes their windows then
+    ramps = ("r3", "r4") if "r3" in windows or "r4" in windows else ()
+    for name in ("p0", "p1", "p2", "p3", "p4") + ramps:
         if name not in windows:
             raise wf.MeasureError(f"the deck echoed no window {name}")
     r1c1 = replica_r1c1(signals)
@@ -113,7 +115,7 @@ def loop(folder, vpwr, fsel):
 
     # duty range under load, ramped toward full scale with the load current of p3 and p4; each
     # period is centred on the pulse that the ramp narrows (low pulses on the rising carrier edge)
-    if fsel:
+    if ramps:
         high_end = loaded_limit(time, out, vpwr, carrier_edges(signals, -1), windows["r3"], 1)
         low_end = loaded_limit(time, out, vpwr, edges, windows["r4"], -1)
         figures["duty_loaded_pct"] = [low_end * 100.0, high_end * 100.0]
