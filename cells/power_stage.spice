@@ -2,8 +2,8 @@
 
 * output devices
 * one instance each, fingers as drawn, so that benches can read the channel currents of xmp and xmn
-XMP OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=36 as=40.5 pd=200.36 ps=225.405 mult=16 m=16 $ 3.2 mm in 200 um fingers, ron 2.35 ohm at 3 v
-XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=43.2 as=43.2 pd=240.432 ps=240.432 mult=5 m=5 $ 1 mm in 200 um fingers, ron 2.3 ohm at 3 v
+XMP OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.8 as=2.025 pd=10.36 ps=11.655 mult=320 m=320 $ 3.2 mm in 200 um fingers, ron 2.35 ohm at 3 v
+XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.16 as=2.16 pd=12.432 ps=12.432 mult=100 m=100 $ 1 mm in 200 um fingers, ron 2.3 ohm at 3 v
 
 * level shifters
 XSHIFT_HI SET_HI RST_HI clear q_hi qb_hi VPWR VSS level_shifter

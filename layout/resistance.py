@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -16,8 +17,14 @@ from devices import LABEL, LAYERS  # noqa: E402
 
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 METALS = ("m1", "m2", "m3", "m4", "m5")
-# Magic's names for the metals and cuts in its extraction section
-TECH_NAMES = {"m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4", "m5": "metal5", "mcon": "mcon", "via": "m2c"}
+# the lines of the extraction section of Magic's tech file that give each sheet and cut resistance
+TECH_LINES = {
+    "poly": r"resist\s+\(allpolynonres\)/active", "li": r"resist\s+\(allli\)/locali",
+    "m1": r"resist\s+\S+/metal1", "m2": r"resist\s+\S+/metal2", "m3": r"resist\s+\S+/metal3",
+    "m4": r"resist\s+\S+/metal4", "m5": r"resist\s+\S+/metal5",
+    "licon": r"contact\s+pc,xpc", "mcon": r"contact\s+mcon", "via": r"contact\s+m2c", "via2": r"contact\s+m3c",
+    "via3": r"contact\s+via3", "via4": r"contact\s+via4",
+}
 # the longest piece of strap between two nodes, um
 STEP = 1.0
 # nets in the order printed, from the supply to ground
@@ -31,16 +38,14 @@ class MeasureError(Exception):
 
 
 def sheets(tech=TECH):
-    """Ohms per square of each metal and ohms per cut of mcon and via, from the nominal style of the kit's Magic tech file."""
+    """Ohms per square of poly, li and each metal, and ohms per cut of each contact and via (licon on poly only),
+    from the nominal style of the kit's Magic tech file, which comes first."""
     text = Path(tech).read_text(errors="replace")
     found = {}
-    for name, word in TECH_NAMES.items():
-        if name in METALS:
-            match = re.search(rf"^\s*resist\s+\S+/{word}\s+([0-9.]+)", text, re.M)
-        else:
-            match = re.search(rf"^\s*contact\s+{word}\s+([0-9.]+)", text, re.M)
+    for name, line in TECH_LINES.items():
+        match = re.search(rf"^\s*{line}\s+([0-9.]+)", text, re.M)
         if not match:
-            raise MeasureError(f"{tech} gives no resistance for {word}")
+            raise MeasureError(f"{tech} gives no resistance for {name}")
         found[name] = float(match[1]) / 1000
     return found
 
@@ -134,10 +139,7 @@ def _clusters(values, gap):
     return groups
 
 
-def paths(gds, tech=TECH):
-    """For each output device: its two labelled nets and the power-equivalent metal resistance (ohm) of each, by part."""
-    ohms = sheets(tech)
-    drawn = Drawn(gds)
+def _plates(drawn):
     nets = {}
     for name, (x, y) in drawn.labels.items():
         plate = drawn.region("m5").interacting(drawn.box(x - 0.01, y - 0.01, x + 0.01, y + 0.01))
@@ -147,52 +149,68 @@ def paths(gds, tech=TECH):
         nets[name] = (plate.bbox().to_dtype(drawn.dbu), metal, drawn.slabs(metal))
     if len(nets) < 2:
         raise MeasureError(f"{len(nets)} labelled plates on m5, and a device needs two")
-    found = []
+    return nets
+
+
+def output_devices(drawn, nets):
+    """The diffusions under a labelled net's stripes, as rows of one device each where their ends line up."""
+    devices = {}
     for diffusion in drawn.region("diff").each():
         area = diffusion.bbox().to_dtype(drawn.dbu)
         if not any(not (metal & drawn.box(area.left, area.bottom, area.right, area.top)).is_empty() for _, metal, _ in nets.values()):
             continue
-        found.append(_device(drawn, ohms, nets, area))
-    if not found:
+        devices.setdefault((round(area.left, 3), round(area.right, 3)), []).append(area)
+    if not devices:
         raise MeasureError("no diffusion lies under a labelled net's stripes")
-    return found
+    return [sorted(rows, key=lambda row: row.bottom) for _, rows in sorted(devices.items())]
 
 
-def _device(drawn, ohms, nets, area):
-    low, high = area.bottom, area.top
-    inside = drawn.box(area.left, low, area.right, high)
-    gates = sorted(box.center().x for box in ((drawn.region("poly") & inside).each()) for box in [box.bbox().to_dtype(drawn.dbu)])
-    if not gates:
-        raise MeasureError(f"the diffusion at {area} has no gate")
-    reach = min((b - a for a, b in zip(gates, gates[1:])), default=area.width()) * 0.75
+def paths(gds, tech=TECH):
+    """For each output device: its two labelled nets and the power-equivalent metal resistance (ohm) of each, by part."""
+    ohms = sheets(tech)
+    drawn = Drawn(gds)
+    nets = _plates(drawn)
+    return [_device(drawn, ohms, nets, rows) for rows in output_devices(drawn, nets)]
+
+
+def _device(drawn, ohms, nets, rows):
     straps = {}
-    for strap in (drawn.region("m1") & drawn.box(area.left, low - 1.0, area.right, high + 1.0)).merged().each():
-        box = strap.bbox().to_dtype(drawn.dbu)
-        if box.height() < 0.8 * (high - low):
-            continue
-        cuts = [cut.bbox().to_dtype(drawn.dbu) for cut in drawn.region("via").interacting(db.Region(strap)).each()]
-        owners = {name for name, (_, metal, _) in nets.items() for cut in cuts
-                  if not (metal & drawn.box(cut.left, cut.bottom, cut.right, cut.top)).is_empty()}
-        if len(owners) != 1:
-            raise MeasureError(f"the strap at x = {box.center().x:.3f} reaches {len(owners)} labelled nets")
-        weight = sum(abs(gate - box.center().x) < reach for gate in gates)
-        mcons = (drawn.region("mcon") & db.Region(strap)).count()
-        straps.setdefault(owners.pop(), []).append((strap, box, [c.center().y for c in cuts], weight, mcons))
+    for area in rows:
+        low, high = area.bottom, area.top
+        inside = drawn.box(area.left, low, area.right, high)
+        gates = sorted(box.center().x for box in ((drawn.region("poly") & inside).each()) for box in [box.bbox().to_dtype(drawn.dbu)])
+        if not gates:
+            raise MeasureError(f"the diffusion at {area} has no gate")
+        reach = min((b - a for a, b in zip(gates, gates[1:])), default=area.width()) * 0.75
+        for strap in (drawn.region("m1") & drawn.box(area.left, low - 1.0, area.right, high + 1.0)).merged().each():
+            box = strap.bbox().to_dtype(drawn.dbu)
+            if box.height() < 0.8 * (high - low):
+                continue
+            cuts = [cut.bbox().to_dtype(drawn.dbu) for cut in drawn.region("via").interacting(db.Region(strap)).each()]
+            owners = {name for name, (_, metal, _) in nets.items() for cut in cuts
+                      if not (metal & drawn.box(cut.left, cut.bottom, cut.right, cut.top)).is_empty()}
+            if len(owners) != 1:
+                raise MeasureError(f"the strap at x = {box.center().x:.3f}, y = {box.center().y:.3f} reaches {len(owners)} labelled nets")
+            # each strap carries the current of the fingers beside it, in proportion to their width
+            weight = sum(abs(gate - box.center().x) < reach for gate in gates) * (high - low)
+            mcons = (drawn.region("mcon") & db.Region(strap)).count()
+            straps.setdefault(owners.pop(), []).append((strap, box, [c.center().y for c in cuts], weight, mcons, low, high))
     if len(straps) != 2:
-        raise MeasureError(f"the device at {area} has straps on {len(straps)} labelled nets, not 2")
-    result = {"box": (area.left, low, area.right, high), "nets": {}}
+        raise MeasureError(f"the device at {rows[0]} has straps on {len(straps)} labelled nets, not 2")
+    box = (rows[0].left, min(row.bottom for row in rows), rows[0].right, max(row.top for row in rows))
+    result = {"box": box, "rows": len(rows), "nets": {}}
     for name, found in straps.items():
-        total = sum(weight for *_, weight, _ in found)
-        result["nets"][name] = _net(drawn, ohms, nets[name], name, found, total, low, high)
+        total = sum(strap[3] for strap in found)
+        result["nets"][name] = _net(drawn, ohms, nets[name], name, found, total)
     return result
 
 
-def _net(drawn, ohms, net, name, straps, total, low, high):
+def _net(drawn, ohms, net, name, straps, total):
     plate, metal, slabs = net
     network, currents = Network(), {}
     stripes = {}
     mcon_power = 0.0
-    for number, (strap, box, cut_ys, weight, mcons) in enumerate(straps):
+    for number, (strap, box, cut_ys, weight, mcons, low, high) in enumerate(straps):
         x = box.center().x
         share = weight / total
         if mcons:
@@ -236,6 +254,207 @@ def _net(drawn, ohms, net, name, straps, total, low, high):
     parts = network.power(currents, ("plate", pin))
     parts["mcon"] = mcon_power
     return parts
+
+
+# the gate's conductors from poly to m5, each cut with the two layers that it joins
+CONDUCTORS = ("poly", "li", "m1", "m2", "m3", "m4", "m5")
+CUTS = {"licon": ("poly", "li"), "mcon": ("li", "m1"), "via": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
+# the longest piece of a wire between two nodes, um: fine along a gate finger, where the current enters
+GATE_STEP = 0.5
+WIRE_STEP = 2.0
+
+
+def _trace(drawn, seed):
+    """The gate's net: for each conductor, the polygons joined to the poly of seed through the cuts; poly of a
+    resistor's body does not conduct. Also the licons to diffusion that the net's li reaches, its drivers' terminals."""
+    poly = drawn.region("poly") - drawn.region("polyres")
+    whole = {layer: poly if layer == "poly" else drawn.region(layer) for layer in CONDUCTORS}
+    on_poly = drawn.region("licon").interacting(poly)
+    cuts = {cut: on_poly if cut == "licon" else drawn.region(cut) for cut in CUTS}
+    found = {layer: db.Region() for layer in CONDUCTORS}
+    found["poly"] = poly.interacting(seed)
+    sizes = None
+    while sizes != [found[layer].count() for layer in CONDUCTORS]:
+        sizes = [found[layer].count() for layer in CONDUCTORS]
+        for cut, (lower, upper) in CUTS.items():
+            found[upper] = whole[upper].interacting(cuts[cut].interacting(found[lower])) + found[upper]
+            found[lower] = whole[lower].interacting(cuts[cut].interacting(found[upper])) + found[lower]
+        found = {layer: region.merged() for layer, region in found.items()}
+    joined = {cut: cuts[cut].interacting(found[lower]).interacting(found[upper]) for cut, (lower, upper) in CUTS.items()}
+    terminals = (drawn.region("licon") - on_poly).interacting(found["li"])
+    return found, joined, terminals
+
+
+class _Boxes:
+    """The rectangles of the traced net, each a line of resistors along its longer side."""
+
+    def __init__(self, drawn, found):
+        self.boxes = []
+        self.grid = {}
+        for layer, region in found.items():
+            for polygon in region.each():
+                for part in polygon.decompose_trapezoids():
+                    box = part.bbox().to_dtype(drawn.dbu)
+                    if not part.is_box():
+                        raise MeasureError(f"{layer} at {box} is not rectilinear")
+                    self.add(layer, box.left, box.bottom, box.right, box.top)
+
+    def add(self, layer, x1, y1, x2, y2):
+        number = len(self.boxes)
+        self.boxes.append((layer, x1, y1, x2, y2, "x" if x2 - x1 >= y2 - y1 else "y"))
+        for gx in range(math.floor(x1 / 5), math.floor(x2 / 5) + 1):
+            for gy in range(math.floor(y1 / 5), math.floor(y2 / 5) + 1):
+                self.grid.setdefault((layer, gx, gy), []).append(number)
+
+    def at(self, layer, x, y):
+        for number in self.grid.get((layer, math.floor(x / 5), math.floor(y / 5)), []):
+            _, x1, y1, x2, y2, _ = self.boxes[number]
+            if x1 - 1e-6 <= x <= x2 + 1e-6 and y1 - 1e-6 <= y <= y2 + 1e-6:
+                return number
+        return None
+
+    def position(self, number, x, y):
+        _, x1, y1, x2, y2, axis = self.boxes[number]
+        return round(min(max(x, x1), x2), 4) if axis == "x" else round(min(max(y, y1), y2), 4)
+
+
+def gate(drawn, ohms, rows):
+    """The resistance of an output device's gate from its pull-up and from its pull-down drivers to its fingers.
+
+    The device's gate current enters every finger along its channel in proportion to the area, and leaves at the
+    licons to p+ (pull-up) or n+ (pull-down) diffusion that the gate's net reaches, the drivers' terminals, taken as
+    one node. For each side: the farthest finger's voltage per ampere of gate current, the power-equivalent
+    resistance, and the latter by part.
+    """
+    diffusion = db.Region()
+    for row in rows:
+        diffusion += drawn.box(row.left, row.bottom, row.right, row.top)
+    channel = drawn.region("poly") & diffusion
+    if channel.is_empty():
+        raise MeasureError(f"the device at {rows[0]} has no gate")
+    found, joined, terminals = _trace(drawn, channel)
+    sides = {"pull-up": terminals & drawn.region("psdm"), "pull-down": terminals & drawn.region("nsdm")}
+    for side, contacts in sides.items():
+        if contacts.is_empty():
+            raise MeasureError(f"the gate of the device at {rows[0]} reaches no {side} driver's source or drain contact")
+    return {side: _network(drawn, ohms, found, joined, contacts, channel) for side, contacts in sides.items()}
+
+
+def _network(drawn, ohms, found, joined, terminals, channel):
+    boxes = _Boxes(drawn, found)
+    positions = [set() for _ in boxes.boxes]
+    links, merges, feeds = [], [], []
+    # pieces of one polygon meet along their shared horizontal edges
+    edges = {}
+    for number, (layer, x1, y1, x2, y2, _) in enumerate(boxes.boxes):
+        edges.setdefault((layer, round(y1, 4)), []).append(number)
+    for number, (layer, x1, y1, x2, y2, _) in enumerate(boxes.boxes):
+        for other in edges.get((layer, round(y2, 4)), []):
+            _, a1, _, a2, _, _ = boxes.boxes[other]
+            low, high = max(x1, a1), min(x2, a2)
+            if high > low:
+                x = (low + high) / 2
+                merges.append(((number, boxes.position(number, x, y2)), (other, boxes.position(other, x, y2))))
+    # cuts join the pieces of two layers
+    for cut, (lower, upper) in CUTS.items():
+        for shape in joined[cut].each():
+            centre = shape.bbox().to_dtype(drawn.dbu).center()
+            a, b = boxes.at(lower, centre.x, centre.y), boxes.at(upper, centre.x, centre.y)
+            if a is None or b is None:
+                raise MeasureError(f"the {cut} at ({centre.x:.3f}, {centre.y:.3f}) lands on no traced {lower} or {upper}")
+            links.append(((a, boxes.position(a, centre.x, centre.y)), (b, boxes.position(b, centre.x, centre.y)), ohms[cut], cut))
+    # the drivers' terminals are the sink
+    sinks = []
+    for shape in terminals.each():
+        centre = shape.bbox().to_dtype(drawn.dbu).center()
+        number = boxes.at("li", centre.x, centre.y)
+        if number is None:
+            raise MeasureError(f"the licon at ({centre.x:.3f}, {centre.y:.3f}) lies on no traced li")
+        sinks.append((number, boxes.position(number, centre.x, centre.y)))
+    # the channel's current enters along each finger
+    area = channel.area() * drawn.dbu ** 2
+    for number, (layer, x1, y1, x2, y2, axis) in enumerate(boxes.boxes):
+        if layer != "poly":
+            continue
+        for part in (channel & drawn.box(x1, y1, x2, y2)).each():
+            box = part.bbox().to_dtype(drawn.dbu)
+            if axis == "x":
+                low, high, across = box.left, box.right, box.height()
+            else:
+                low, high, across = box.bottom, box.top, box.width()
+            feeds.append((number, round(low, 4), round(high, 4), across / area))
+    for a, b in merges:
+        positions[a[0]].add(a[1])
+        positions[b[0]].add(b[1])
+    for a, b, _, _ in links:
+        positions[a[0]].add(a[1])
+        positions[b[0]].add(b[1])
+    for number, at in sinks:
+        positions[number].add(at)
+    for number, low, high, _ in feeds:
+        positions[number].update(round(value, 4) for value in np.arange(low, high, GATE_STEP))
+        positions[number].update((low, high))
+
+    # nodes: each box's positions, with the longest pieces split; merged nodes share one index
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    wires = []
+    for number, (layer, x1, y1, x2, y2, axis) in enumerate(boxes.boxes):
+        points = sorted(positions[number])
+        if not points:
+            continue
+        filled = [points[0]]
+        for value in points[1:]:
+            pieces = math.ceil((value - filled[-1]) / WIRE_STEP - 1e-9)
+            filled += [round(filled[-1] + (value - filled[-1]) * k / pieces, 4) for k in range(1, pieces)] + [value]
+        positions[number] = filled
+        across = (y2 - y1) if axis == "x" else (x2 - x1)
+        for a, b in zip(filled, filled[1:]):
+            if b > a:
+                wires.append(((number, a), (number, b), ohms[layer] * (b - a) / across, layer))
+    for a, b in merges:
+        parent[root(a)] = root(b)
+    ground = ("driver",)
+    for sink in sinks:
+        parent[root(sink)] = ground
+    currents = {}
+    for number, low, high, per_um in feeds:
+        points = [value for value in positions[number] if low - 1e-6 <= value <= high + 1e-6]
+        for a, b in zip(points, points[1:]):
+            for end in (a, b):
+                key = root((number, end))
+                currents[key] = currents.get(key, 0.0) + per_um * (b - a) / 2
+    resistors = [(root(a), root(b), ohms, kind) for a, b, ohms, kind in links + wires if root(a) != root(b)]
+    if root(ground) in currents:
+        raise MeasureError("a finger touches the drivers' terminals")
+    volts = _solve([(a, b, value) for a, b, value, _ in resistors], currents, root(ground))
+    parts = {}
+    for a, b, value, kind in resistors:
+        parts[kind] = parts.get(kind, 0.0) + (volts[a] - volts[b]) ** 2 / max(value, 1e-3)
+    farthest = max(volts[node] for node in currents)
+    effective = sum(amps * volts[node] for node, amps in currents.items())
+    return {"farthest": farthest, "effective": effective, "parts": parts, "fingers": len(channel), "terminals": terminals.count()}
+
+
+def gates(gds, tech=TECH):
+    """For each output device: its two labelled nets and its gate's resistance from the drivers."""
+    ohms = sheets(tech)
+    drawn = Drawn(gds)
+    nets = _plates(drawn)
+    found = []
+    for rows in output_devices(drawn, nets):
+        names = tuple(sorted(_device(drawn, ohms, nets, rows)["nets"], key=_rank))
+        found.append((names, gate(drawn, ohms, rows)))
+    return found
+
+
+def _rank(net):
+    return (ORDER.index(net) if net in ORDER else len(ORDER), net)
 
 
 def _solve(links, currents, ground, tolerance=1e-10):
@@ -330,13 +549,24 @@ def main(argv):
         print(f"resistance: {error}", file=sys.stderr)
         return 1
     for device in devices:
-        names = sorted(device["nets"], key=lambda net: (ORDER.index(net) if net in ORDER else len(ORDER), net))
+        names = sorted(device["nets"], key=_rank)
         total = sum(sum(parts.values()) for parts in device["nets"].values())
         print(f"{names[0]} to {names[1]}: {total:.4f} ohm")
         for name in names:
             parts = device["nets"][name]
             detail = ", ".join(f"{kind} {value:.4f}" for kind, value in sorted(parts.items()))
             print(f"  {name} side: {sum(parts.values()):.4f} ohm ({detail})")
+    try:
+        found = gates(gds)
+    except (MeasureError, OSError, RuntimeError) as error:
+        print(f"resistance: {error}", file=sys.stderr)
+        return 1
+    for names, sides in found:
+        print(f"gate of the {names[0]} to {names[1]} device, {sides['pull-up']['fingers']} fingers:")
+        for side, result in sides.items():
+            detail = ", ".join(f"{kind} {value:.3f}" for kind, value in sorted(result["parts"].items()))
+            print(f"  from the {side} drivers ({result['terminals']} contacts): {result['farthest']:.3f} ohm to the farthest finger, "
+                  f"{result['effective']:.3f} ohm power-equivalent ({detail})")
     return 0
 
 
