@@ -100,13 +100,15 @@ def strip(d, kind, x1, x2, y):
 
 
 def hold_resistors(d, resistors, x0, y0, gate_x, ring):
-    """res_high_po units standing side by side, chained by m1 at their heads; first net to gate_x, PVDD down to the ring at y = ring."""
+    """res_high_po units standing side by side from x0 away from gate_x, chained by m1 at their heads;
+    first net to gate_x, PVDD down to the ring at y = ring."""
     heads = {}
+    step = -1.5 if gate_x > x0 else 1.5
     for k, (name, model, (first, second, body), sizes) in enumerate(resistors):
         if body != "PVDD":
             raise ValueError(f"{name}: the hold resistors sit in mp's well, so their body must be PVDD")
         w, length = sizes["w"], sizes["l"]
-        x = x0 + 1.5 * k
+        x = x0 + step * k
         top, bottom = (first, second) if k % 2 == 0 else (second, first)
         d.box("poly", x - w / 2, y0 - 2.1, x + w / 2, y0 + length + 2.1)
         d.box("polyres", x - w / 2, y0, x + w / 2, y0 + length)
@@ -117,7 +119,7 @@ def hold_resistors(d, resistors, x0, y0, gate_x, ring):
             d.cuts("mcon", x - w / 2, min(edge, far), x + w / 2, max(edge, far), 0.17, 0.36, 0.0, 0.1)
             d.box("m1", x - 0.125, edge + sign * 0.035, x + 0.125, edge + sign * 2.07)
             heads.setdefault(net, []).append((x, edge + sign * 1.05))
-    left, right = x0 - 0.175, x0 + 1.5 * (len(resistors) - 1) + 0.175
+    left, right = min(x0, x0 + step * (len(resistors) - 1)) - 0.175, max(x0, x0 + step * (len(resistors) - 1)) + 0.175
     d.box("rpm", left - 0.29, y0 - 2.3, right + 0.29, y0 + max(r[3]["l"] for r in resistors) + 2.3)
     d.box("psdm", left - 0.11, y0 - 2.21, right + 0.11, y0 + max(r[3]["l"] for r in resistors) + 2.21)
     d.box("npc", left - 0.095, y0 - 2.195, right + 0.095, y0 + max(r[3]["l"] for r in resistors) + 2.195)
@@ -345,7 +347,7 @@ def build(path=OUTPUT):
     if cursor > lv_start - 4.0:
         raise ValueError("the capacitors run into the low-voltage section")
 
-    # output devices left of the rows, each mirrored so that its gate trunk faces the rows
+    # output devices left of the rows
     arrays = {}
     for key, model, drain, gate, source, body in (("mp", "sky130_fd_pr__pfet_g5v0d10v5", "OUT", "gate_p", "PVDD", "PVDD"),
                                                   ("mn", "sky130_fd_pr__nfet_g5v0d10v5", "OUT", "gate_n", "PGND", "VSS")):
@@ -383,27 +385,29 @@ def build(path=OUTPUT):
 
     block_left = -4.0
     x_mn_right = block_left - 14.0 - PGND_PLATE
-    # mp's gate hold resistors sit in its well, right of its gate trunk
+    # each gate trunk faces its device's source plate, so that the gate's wiring couples to the source and not to OUT:
+    # mn is mirrored with its trunk towards PGND, mp is not, with its trunk and its gate hold resistors towards PVDD
     hold_width = 1.5 * len(resistors) + 1.0
-    x_mp_right = x_mn_right - mn.width - 20.0 - hold_width
+    x_mp_left = x_mn_right - mn.width - 0.7 - 18.6 - 0.3 - mp.width
     straps, trunks, sense_x = {}, {}, {}
-    for key, array, x_right in (("mp", mp, x_mp_right), ("mn", mn, x_mn_right)):
+    for key, array, x_origin, mirror in (("mp", mp, x_mp_left, False), ("mn", mn, x_mn_right, True)):
         cell = out.layout.create_cell(array.name)
         pieces = array.draw(out.layout, cell)
-        out.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, x_right, y_out)))
+        sign = -1 if mirror else 1
+        out.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x_origin, y_out)))
         for net, x, y1, y2 in pieces:
-            straps.setdefault(key, {}).setdefault(net, []).append((snap(x_right - x), snap(y_out + y1), snap(y_out + y2)))
-        trunks[array.gate] = (x_right - array.trunk_x - array.trunk, x_right - array.trunk_x)
-        sense_x[array.gate] = x_right - SENSE_LINE / 2
+            straps.setdefault(key, {}).setdefault(net, []).append((snap(x_origin + sign * x), snap(y_out + y1), snap(y_out + y2)))
+        trunks[array.gate] = tuple(sorted((x_origin + sign * array.trunk_x, x_origin + sign * (array.trunk_x + array.trunk))))
+        sense_x[array.gate] = x_origin + sign * SENSE_LINE / 2
 
     # rings: mp in its own well with an n ring on PVDD and a p ring outside, mn in a p ring with a well ring outside
     w = OUTPUT_RING
-    # 0.3 um on the left keeps every p diffusion of mp within 15 um of its well ring (latch-up rule LU.3)
-    mp_box = (x_mp_right - mp.width - 0.3, bus_low - 0.9, x_mp_right + 0.7 + hold_width, bus_high + 0.9)
+    # 0.3 um on the right keeps every p diffusion of mp within 15 um of its well ring (latch-up rule LU.3)
+    mp_box = (x_mp_left - hold_width - 0.7, bus_low - 0.9, x_mp_left + mp.width + 0.3, bus_high + 0.9)
     hold_y = y_out + 20.0
     if hold_y + max(r[3]["l"] for r in resistors) + 3.0 > k1:
         raise ValueError("the hold resistors reach the gate band, where mp's sense line starts")
-    hold_resistors(d, resistors, x_mp_right + 1.6, hold_y, (trunks["gate_p"][0] + trunks["gate_p"][1]) / 2, mp_box[1] - w / 2)
+    hold_resistors(d, resistors, x_mp_left - 1.6, hold_y, (trunks["gate_p"][0] + trunks["gate_p"][1]) / 2, mp_box[1] - w / 2)
     mp_n = out.ring(*mp_box, "n", w)
     d.box("nwell", mp_n[0] - 0.4, mp_n[1] - 0.4, mp_n[2] + 0.4, mp_n[3] + 0.4)
     mp_p = out.ring(mp_n[0] - 1.4, mp_n[1] - 1.4, mp_n[2] + 1.4, mp_n[3] + 1.4, "p", w)
@@ -429,7 +433,7 @@ def build(path=OUTPUT):
         "OUT": (max(x for x, _, _ in straps["mp"]["PVDD"]) + 0.7, min(x for x, _, _ in straps["mn"]["OUT"]) + 0.2),
         "PGND": (max(x for x, _, _ in straps["mn"]["OUT"]) + 0.7, block_left - 1.6),
     }
-    keepout = (trunks["gate_p"][0] - 1.0, k1, block_left, k2)
+    keepout = (min(trunks["gate_p"][0], sense_x["gate_p"]) - 1.0, k1, block_left, k2)
     landed = output_buses(d, [("PVDD", "OUT", straps["mp"]), ("OUT", "PGND", straps["mn"])], plates, y_low, y_high, keepout)
     bare = [place for place, count in landed.items() if count == 0]
     if bare:
@@ -445,7 +449,7 @@ def build(path=OUTPUT):
         x = sense_x[gate]
         track = band[SENSE[gate]][0]
         d.box("m1", x - SENSE_LINE / 2, track - 0.2, x + SENSE_LINE / 2, bar_middle + 0.25)
-        d.box("m1", t2 - 0.1, bar_middle - 0.25, x + SENSE_LINE / 2, bar_middle + 0.25)
+        d.box("m1", min(x - SENSE_LINE / 2, t2 - 0.1), bar_middle - 0.25, max(x + SENSE_LINE / 2, t1 + 0.1), bar_middle + 0.25)
 
     # block ring around the high-voltage rows and the capacitors
     # the top edge keeps the VSS plate above it 1.34 um from the capacitors

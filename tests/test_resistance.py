@@ -119,3 +119,115 @@ def test_extracted_garbled(tmp_path):
     path.write_text(NETLIST.replace("Rw3 B B__1 0.5", "Rw3 B B__1 half"))
     with pytest.raises(resistance.MeasureError):
         resistance.extracted(path)
+
+
+def rows(path, offsets):
+    """The finger of device() repeated in rows at the given heights, each into a stripe of its own on both plates."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    for y0 in offsets:
+        box("diff", 0, y0, 1.22, y0 + LENGTH)
+        box("poly", 0.36, y0 - 0.2, 0.86, y0 + LENGTH + 0.2)
+        for x, cuts in ((0.18, 1), (1.04, 2)):
+            box("m1", x - WIDTH / 2, y0, x + WIDTH / 2, y0 + LENGTH + 0.3)
+            for k in range(cuts):
+                y = y0 + LENGTH + 0.32 * (k - (cuts - 1) / 2)
+                box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        box("m3", -6.0, y0 + LENGTH - 1, 0.4, y0 + LENGTH + 1)
+        box("m3", 0.8, y0 + LENGTH - 1, 7.22, y0 + LENGTH + 1)
+    low, high = min(offsets) + LENGTH - 5, max(offsets) + LENGTH + 5
+    for net, x1 in (("PVDD", -6.0), ("OUT", 3.22)):
+        box("m3", x1, low, x1 + 4, high)
+        box("m5", x1, low, x1 + 4, high)
+        top.shapes(layout.layer(*LABEL["m5"])).insert(db.DText(net, db.DTrans(db.DVector(x1 + 2, offsets[0] + LENGTH))))
+    layout.write(str(path))
+    return path
+
+
+def test_rows_are_one_device(tmp_path):
+    found = resistance.paths(rows(tmp_path / "two.gds", [0.0, 30.0]))
+    assert len(found) == 1
+    assert found[0]["rows"] == 2
+    # each row's strap and vias carry half the current
+    assert found[0]["nets"]["OUT"]["m1"] == pytest.approx(STRAP / 2, rel=2e-3)
+    assert found[0]["nets"]["PVDD"]["via"] == pytest.approx(4.5 / 2, rel=2e-3)
+    assert found[0]["nets"]["OUT"]["via"] == pytest.approx(4.5 / 4, rel=2e-3)
+
+
+# a gate finger contacted at its lower end: the finger's own poly, its stub out of the diffusion to the licon,
+# the licon, an mcon up to an m1 wire and an mcon down at each driver's terminal
+FINGER = 48.2 * LENGTH / 0.5
+STUB = 48.2 * 0.815 / 0.5
+WIRE_UP = 0.125 * 20.61 / 0.4
+WIRE_DOWN = 0.125 * 1.39 / 0.4
+CONTACTS = 152 + 2 * 9.3
+
+
+def gate_finger(path, pull_down=True, contact=True):
+    """One finger whose gate runs in m1 to a pull-up driver's p+ contact 20.6 um away and a pull-down's n+ contact 1.4 um away."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def cut(layer, x, y):
+        box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+    box("diff", 0, 0, 1.22, LENGTH)
+    box("poly", 0.36, -1.0, 0.86, LENGTH + 0.2)
+    box("li", 0.36, -1.0, 0.86, -0.6)
+    if contact:
+        cut("licon", 0.61, -0.815)
+    cut("mcon", 0.61, -0.815)
+    box("m1", -20.2, -1.0, 2.2, -0.6)
+    terminals = [(-20.0, "psdm")] + ([(2.0, "nsdm")] if pull_down else [])
+    for x, implant in terminals:
+        box("diff", x - 0.3, -1.1, x + 0.3, -0.5)
+        box(implant, x - 0.4, -1.2, x + 0.4, -0.4)
+        box("li", x - 0.2, -1.0, x + 0.2, -0.6)
+        cut("licon", x, -0.815)
+        cut("mcon", x, -0.815)
+    layout.write(str(path))
+    return path
+
+
+def measure_gate(path):
+    drawn = resistance.Drawn(path)
+    return resistance.gate(drawn, resistance.sheets(), [db.DBox(0, 0, 1.22, LENGTH)])
+
+
+def test_gate_finger(tmp_path):
+    found = measure_gate(gate_finger(tmp_path / "gate.gds"))
+    up, down = found["pull-up"], found["pull-down"]
+    # uniform current along the finger: its far end sits at half its resistance, its power at a third
+    assert up["farthest"] == pytest.approx(FINGER / 2 + STUB + CONTACTS + WIRE_UP, rel=1e-3)
+    assert down["farthest"] == pytest.approx(FINGER / 2 + STUB + CONTACTS + WIRE_DOWN, rel=1e-3)
+    assert up["effective"] == pytest.approx(FINGER / 3 + STUB + CONTACTS + WIRE_UP, rel=2e-3)
+    assert up["parts"]["poly"] == pytest.approx(FINGER / 3 + STUB, rel=2e-3)
+    assert up["parts"]["licon"] == pytest.approx(152, rel=1e-6)
+    assert up["parts"]["m1"] == pytest.approx(WIRE_UP, rel=1e-3)
+    assert down["parts"]["m1"] == pytest.approx(WIRE_DOWN, rel=1e-3)
+
+
+def test_gate_without_pull_down(tmp_path):
+    with pytest.raises(resistance.MeasureError):
+        measure_gate(gate_finger(tmp_path / "half.gds", pull_down=False))
+
+
+def test_gate_without_contact(tmp_path):
+    with pytest.raises(resistance.MeasureError):
+        measure_gate(gate_finger(tmp_path / "open.gds", contact=False))
+
+
+def test_kit_gate_values():
+    ohms = resistance.sheets()
+    assert ohms["poly"] == pytest.approx(48.2)
+    assert ohms["li"] == pytest.approx(12.8)
+    assert ohms["licon"] == pytest.approx(152)
