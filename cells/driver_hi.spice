@@ -13,7 +13,7 @@ XP2N gate_on mid VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 XN2N gate_on mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops xnon fast at turn-off
 
 * output stage
-XPE OUT gate_edge VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16 $ sets the turn-off edge
-XPH OUT gate_hold VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ holds mp off against the drain edge
+XPE OUT gate_edge VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5 nf=2 ad=3.96 as=7.92 pd=22.72 ps=45.44 $ sets the turn-off edge
+XPH OUT gate_hold VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=28.8 as=32.4 pd=165.76 ps=186.48 $ holds mp off against the drain edge
 XNON OUT gate_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the slower turn-on edge
 .ends

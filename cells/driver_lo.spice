@@ -16,6 +16,6 @@ XN2N gate_on mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 
 * output stage
 XNE OUT gate_edge VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the turn-off edge
-XNH OUT gate_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ holds mn off against the drain edge
+XNH OUT gate_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=7.2 as=10.8 pd=41.44 ps=62.16 $ holds mn off against the drain edge
 XPON OUT gate_on VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=6.2 l=0.5 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ sets the slower turn-on edge
 .ends

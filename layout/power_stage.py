@@ -515,7 +515,7 @@ def build(path=OUTPUT):
     for left, right, net in spans:
         y = track_y[net]
         d.box("m2", left, y - widths[net] / 2, right, y + widths[net] / 2)
-        if net in ports:
+        if net in ports and net not in ("VSS", "VPWR"):
             d.label("m2", net, left + 0.2, y)
 
     def lower(net):
@@ -590,6 +590,9 @@ def build(path=OUTPUT):
     d.box("m2", vpwr_x[0], bottom_outer - RAIL_SPACE - RAIL, vpwr_x[1], top_outer + RAIL_SPACE + RAIL)
     t1, t2 = lower("VSS")
     d.cuts("via2", vss_x[0], t1, vss_x[1], t2, 0.2, 0.4, 0.1, 0.05)
+    # VSS and VPWR have their pins on their rails
+    d.label("m3", "VSS", mp_p[0] + 1.0, top_outer + RAIL_SPACE + RAIL / 2)
+    d.label("m2", "VPWR", vpwr_x[1] - RAIL / 2, top_outer + RAIL_SPACE + RAIL / 2)
     for name, count in vias.items():
         print(f"{name}: {count} vias")
 

@@ -32,6 +32,17 @@ Xpower set_hi rst_hi set_lo rst_lo rdy_hi rdy_lo sw pvdd_pin pgnd_pin vpwr_pin v
 Xl_rdy_hi rdy_hi 0 0 core_feed core_feed rdy_hi_load sky130_fd_sc_hd__buf_2
 Xl_rdy_lo rdy_lo 0 0 core_feed core_feed rdy_lo_load sky130_fd_sc_hd__buf_2
 
+* replicas for two figures of the cells' comments: mp's gate hold string across the rail, and ready_hi's
+* bias device with its drain high, as when the sense pmos is on
+Vm_hold_rep hold_rep 0 {vpwr}
+Xhold_rep1 hold_rep hold_rep_1 hold_rep sky130_fd_pr__res_high_po w=0.35 l=50
+Xhold_rep2 hold_rep_1 hold_rep_2 hold_rep sky130_fd_pr__res_high_po w=0.35 l=50
+Xhold_rep3 hold_rep_2 hold_rep_3 hold_rep sky130_fd_pr__res_high_po w=0.35 l=50
+Xhold_rep4 hold_rep_3 hold_rep_4 hold_rep sky130_fd_pr__res_high_po w=0.35 l=50
+Xhold_rep5 hold_rep_4 0 hold_rep sky130_fd_pr__res_high_po w=0.35 l=50
+Vm_bias_rep bias_rep 0 {vpwr}
+Xbias_rep bias_rep core_feed 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * receiver filter and the dead-time current
 Vm_out sw out 0
 Lfilter out filt_l 100u
@@ -44,7 +55,7 @@ Iload 0 out pwl(0 0 6u 0 6.5u -120m 8u -120m 8.5u 100m 10u 100m 10.5u 0)
 .control
 save v(set_hi) v(rst_hi) v(set_lo) v(rst_lo) v(rdy_hi) v(rdy_lo) v(sw) v(pvdd_pin) v(pgnd_pin) v(vdd_pin) v(vpwr_pin)
 save v(xpower.gate_p) v(xpower.gate_n) v(xpower.q_hi) v(xpower.q_lo) v(xpower.clear)
-save i(vm_pvdd) i(vm_pgnd) i(vm_vpwr) i(vm_vdd) i(vm_out)
+save i(vm_pvdd) i(vm_pgnd) i(vm_vpwr) i(vm_vdd) i(vm_out) i(vm_hold_rep) i(vm_bias_rep)
 tran 0.1n 106u 0 10n
 let drive_p = v(pvdd_pin) - v(xpower.gate_p)
 let drive_n = v(xpower.gate_n) - v(pgnd_pin)
@@ -93,6 +104,10 @@ meas tran iq_vpwr_lo avg i(vm_vpwr) from=5.4u to=5.9u
 meas tran iq_vdd_lo avg i(vm_vdd) from=5.4u to=5.9u
 meas tran iq_vpwr_hi avg i(vm_vpwr) from=7.4u to=7.9u
 meas tran iq_vdd_hi avg i(vm_vdd) from=7.4u to=7.9u
+
+* the replicas, with the core supply up
+meas tran i_hold_rep find i(vm_hold_rep) at=5u
+meas tran i_bias_rep find i(vm_bias_rep) at=5u
 
 * core supply lost with mp on, then both orders of supply ramp
 meas tran off_p_a max drive_p from=15u to=31u
@@ -169,5 +184,9 @@ let x = max(latch_hi_a, latch_hi_b)
 echo "latch_hi_v = $&x"
 let x = max(latch_lo_a, latch_lo_b)
 echo "latch_lo_v = $&x"
+let x = -1e-3 * vpwr / i_hold_rep
+echo "hold_string_kohm = $&x"
+let x = -1e6 * i_bias_rep
+echo "sense_bias_ua = $&x"
 .endc
 .end
