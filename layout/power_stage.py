@@ -23,7 +23,7 @@ BLOCK_RING = 1.0
 OUTPUT_FINGER = 10.0
 PER_ROW = {"mp": 16, "mn": 5}
 SKIP = 9
-TRUNK = 8.0
+TRUNK = 4.0
 # the output devices' rings are wide, so that a side's own m1 is a few ohms
 OUTPUT_RING = 2.0
 GATES = ("gate_p", "gate_n")
@@ -428,10 +428,11 @@ def build(path=OUTPUT):
             and min(x for x, _, _ in straps["mn"]["OUT"]) < min(x for x, _, _ in straps["mn"]["PGND"])
             and max(x for x, _, _ in straps["mn"]["PGND"]) > max(x for x, _, _ in straps["mn"]["OUT"])):
         raise ValueError("the output devices' outer straps are not PVDD on both sides of mp and OUT left of mn, PGND right")
+    # the source plates end short of the gate trunks, which only the stripes cross
     plates = {
-        "PVDD": (mp_p[0] - PVDD_PLATE, min(x for x, _, _ in straps["mp"]["PVDD"]) + 0.2),
+        "PVDD": (mp_p[0] - PVDD_PLATE, min(trunks["gate_p"][0], sense_x["gate_p"] - SENSE_LINE / 2) - 0.5),
         "OUT": (max(x for x, _, _ in straps["mp"]["PVDD"]) + 0.7, min(x for x, _, _ in straps["mn"]["OUT"]) + 0.2),
-        "PGND": (max(x for x, _, _ in straps["mn"]["OUT"]) + 0.7, block_left - 1.6),
+        "PGND": (max(trunks["gate_n"][1], sense_x["gate_n"] + SENSE_LINE / 2) + 0.5, block_left - 1.6),
     }
     keepout = (min(trunks["gate_p"][0], sense_x["gate_p"]) - 1.0, k1, block_left, k2)
     landed = output_buses(d, [("PVDD", "OUT", straps["mp"]), ("OUT", "PGND", straps["mn"])], plates, y_low, y_high, keepout)
