@@ -2,8 +2,8 @@
 
 * output devices
 * one instance each, fingers as drawn, so that benches can read the channel currents of xmp and xmn
-XMP OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.8 as=2.025 pd=10.36 ps=11.655 mult=320 m=320 $ 3.2 mm in 200 um fingers, ron 2.35 ohm at 3 v
-XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.16 as=2.16 pd=12.432 ps=12.432 mult=100 m=100 $ 1 mm in 200 um fingers, ron 2.3 ohm at 3 v
+XMP OUT gate_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.8 as=2.025 pd=10.36 ps=11.655 mult=320 m=320 $ 3.2 mm in 10 um fingers, ron 2.35 ohm at 3 v
+XMN OUT gate_n PGND VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.16 as=2.16 pd=12.432 ps=12.432 mult=100 m=100 $ 1 mm in 10 um fingers, ron 2.3 ohm at 3 v
 
 * level shifters
 XSHIFT_HI SET_HI RST_HI clear q_hi qb_hi VPWR VSS level_shifter
@@ -32,7 +32,8 @@ XHOLD_N gate_n clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 
 * mp's gate to its source below the driver's range
 * no transistor conducts below about 1 v of vpwr, so a resistor holds the gate there in either supply order.
-* 254 kohm in five units sets the lag on a 10 us ramp near 0.1 v and costs vpwr / 254 kohm (14 ua at 3.6 v) while mp is on.
+* 254 kohm in five units sets the lag on a 10 us ramp near 0.1 v and draws pvdd / 254 kohm while mp is on:
+* 14 ua at tt, 11 ua at ss_cold and 24 ua at ff_hot, where the string is 273 and 231 kohm (block bench ps_timing).
 XHOLD_R1 gate_p hold1 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ first of five, in mp's well
 XHOLD_R2 hold1 hold2 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
 XHOLD_R3 hold2 hold3 PVDD sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
