@@ -1,12 +1,13 @@
 """Bench core on a copy of the merged extraction with each output gate's resistance in series.
 
-Usage: python3 layout/series_gate.py [CORNER ...]
+Usage: python3 layout/series_gate.py [--ohms GATE_P GATE_N] [CORNER ...]
 
 The resistance is the larger of the two that `make resistance` prints for the gate, from its pull-up and from
 its pull-down drivers to the farthest finger. The drivers, the gate hold devices and the hold resistors move to
 a node GATE_drive; the output device, its ready sensor and the gate's wiring capacitance keep the gate's name,
 which bench core probes. Each corner runs both carriers through `signoff sim` on a configuration in
 build/series_gate, and each run prints the largest drive of each output device while the other one is on.
+--ohms puts other values in series, for a run against the layout's figures.
 """
 
 import re
@@ -112,9 +113,18 @@ def off_drives(folder):
     return peak_off_drive(time, drive_p, drive_n, ON, start, stop), peak_off_drive(time, drive_n, drive_p, ON, start, stop)
 
 
-def main(corners):
+def main(argv):
+    corners, ohms = list(argv), None
+    if "--ohms" in corners:
+        at = corners.index("--ohms")
+        try:
+            ohms = {"gate_p": float(corners[at + 1]), "gate_n": float(corners[at + 2])}
+        except (IndexError, ValueError):
+            raise SystemExit(__doc__)
+        del corners[at:at + 3]
+    corners = corners or ["ff_hot"]
     FOLDER.mkdir(parents=True, exist_ok=True)
-    ohms = gate_ohms()
+    ohms = ohms or gate_ohms()
     netlist = FOLDER / "power_stage_series.spice"
     netlist.write_text(series_copy(MERGED.read_text(), ohms))
     path = FOLDER / "core.toml"
@@ -142,4 +152,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or ["ff_hot"]))
+    sys.exit(main(sys.argv[1:]))
