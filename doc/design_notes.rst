@@ -19,13 +19,13 @@ Floating latch node
    With SET and RST both low, the PMOS-only latch left Q undriven, and Q crept to 0.6 to 1.0 V while VPWR rose with VDD present. Minimum-size cross-coupled NMOS keepers now hold both latch nodes.
 
 MP on resistance at ss_cold
-   At 3.0 mm the high side measured 2.51 ohm at ss_cold and about 120 mA, over the 2.5 ohm budget. MP is 3.2 mm, in four instances because the kit's model bins end at about 1 mm of width per instance.
+   At 3.0 mm the high side measured 2.51 ohm at ss_cold and about 120 mA, over the 2.5 ohm budget. MP is 3.2 mm, in four instances because the kit's model bins end at about 1 mm of width per instance. It is now drawn as 320 fingers of 10 um and simulated as one instance of that finger with ``m`` and ``mult`` of 320.
 
 Fast battery collapse
    In the block bench a VPWR collapse within 1 us let the 1 uF on PVDD hold MP's source up while its gate followed VPWR, a drive of 0.77 V. The bench rail now falls in 10 us. The drivers are referenced to VPWR, not PVDD, so a battery collapse faster than that can still turn MP on slightly. This is recorded as a limit of use.
 
 Gate of MP while VPWR ramps
-   With the core already on, no transistor of the high-side driver or of the hold device conducts below about 1 V of VPWR, so MP's gate floated where OUT had left it and MP saw up to 0.53 V of drive while disabled. A 254 kOhm res_high_po string from gate_p to PVDD now holds the gate at the source in either supply order. The drive during the core-first ramp fell to 0.083 V at 400 kHz and 0.074 V at 800 kHz (bench ``startup`` at tt, schematic). The string draws PVDD/254 kOhm while MP is on, 14 uA at 3.6 V, so about 7 uA at idle.
+   With the core already on, no transistor of the high-side driver or of the hold device conducts below about 1 V of VPWR, so MP's gate floated where OUT had left it and MP saw up to 0.53 V of drive while disabled. A 254 kOhm res_high_po string from gate_p to PVDD now holds the gate at the source in either supply order. The drive during the core-first ramp fell to 0.083 V at 400 kHz and 0.074 V at 800 kHz (bench ``startup`` at tt, schematic). The string draws PVDD over its resistance while MP is on: 14 uA at tt, 11 uA at ss_cold and 24 uA at ff_hot, where the string is 254, 273 and 231 kOhm (a replica in block bench ``ps_timing``), so about 7 uA at idle at tt.
 
 Layout of the power stage
 -------------------------
@@ -40,13 +40,13 @@ Tap strips past the well
    The n-well tap strips ran past the end of their well. The wells now extend to the ends of the strips.
 
 Ready time after extraction
-   The extracted ready sensors took 34.9 ns at tt, 48.7 ns at ss_cold and 31.2 ns at ff_hot against 10.2 ns on the schematic, because their 1.5 to 2 uA bias sources charged about 17 fF of sense wire. The sensors now sit beside their low-voltage halves, which halved the wire, and their bias devices are 2 um long instead of 8 um (about 8 uA from VPWR and 6 uA from VDD). The worst set-or-reset-to-ready time on the extracted core is 20.0 ns at ss_cold (block bench ``ps_timing``).
+   The extracted ready sensors took 34.9 ns at tt, 48.7 ns at ss_cold and 31.2 ns at ff_hot against 10.2 ns on the schematic, because their 1.5 to 2 uA bias sources charged about 17 fF of sense wire. The sensors now sit beside their low-voltage halves, which halved the wire, and their bias devices are 2 um long instead of 8 um (10 uA from VPWR and 6 uA from VDD at tt). The worst set-or-reset-to-ready time on the extracted core was then 20.0 ns at ss_cold (block bench ``ps_timing``). The gate bars and trunks of the output devices drawn as rows (below) add wiring to each gate and slow the turn-on edges, and the worst is now 22.5 ns, MP's turn-on at ss_cold, against the row's 25 ns.
 
 One transient in bench core
    A second transient after ``alter`` hung, because d_cosim cannot restart its simulator. Bench ``core`` makes its 90% wave in the same transient through a kit XOR gate.
 
 Metal of the output straps
-   The first drawing gathered MP's and MN's 200 um source and drain straps in m1 into m2 buses at their ends, about 1.2 Ohm in series with MP and 3 Ohm with MN against the 2.5 Ohm on-resistance budget, and the capacitance-only extraction did not show it. PVDD, OUT and PGND now run as 2 um stripes in m2 to m4 across the fingers, alternating between each device's two nets with a via column on every strap of the same net, into one plate per net in m2 to m5 that carries the pin on m5. ``make resistance`` (``layout/resistance.py`` on the drawn GDS, with the kit's sheet and via resistances from its Magic technology file) gives 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND. This metal is not in the simulated netlist, which is extracted with capacitance only. It is under 4% of the on-resistance budget.
+   The first drawing gathered MP's and MN's 200 um source and drain straps in m1 into m2 buses at their ends, about 1.2 Ohm in series with MP and 3 Ohm with MN against the 2.5 Ohm on-resistance budget, and the capacitance-only extraction did not show it. PVDD, OUT and PGND now run as 2 um stripes in m2 to m4 across the fingers, alternating between each device's two nets with a via column on every strap of the same net, into one plate per net in m2 to m5 that carries the pin on m5. ``make resistance`` (``layout/resistance.py`` on the drawn GDS, with the kit's sheet and via resistances from its Magic technology file) gave 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND, and gives 0.037 Ohm and 0.064 Ohm for the rows of short fingers drawn now. This metal is not in the simulated netlist, which is extracted with capacitance only. It is under 4% of the on-resistance budget.
 
 Via arrays where a stripe meets its plate
    A stripe and its plate each drew via2 and via3 cuts at their own pitch, and where they met the cuts merged into shapes that broke the via width and spacing rules in both decks. A stripe's cuts now stop 0.1 um short of its plate. Clipping m2 at the channel's track band left slivers under 0.5 um that were dropped while their via2 cuts stayed, so m2 is drawn as a region less the band, with the band's ends in the gaps between stripes.
@@ -56,6 +56,90 @@ Resistance extraction of the output fingers
 
 Driver fingers and latch-up rules
    Fingers of 20 to 22 um in the driver output devices tripped Magic's latch-up rules LU.2 and LU.3, so the drivers keep the narrower fingers of the first drawing.
+
+Gate resistance of the output devices
+   MP's and MN's 200 um fingers were joined by a poly bar at each end and contacted only at the bars' ends, about 560 Ohm of gate for MP and 580 Ohm for MN from the kit's sheet values, which the capacitance-only extraction leaves out. With 560 and 580 Ohm in series at the device gates in a copy of the merged extraction (``python3 layout/series_gate.py --ohms 560 580 ff_hot``), bench ``core`` rejected an edge at both carriers at ff_hot, because MP's drive at the device rose to 1.09 V while MN was on and MN's to 2.02 V while MP was on. MP and MN are now 320 and 100 fingers of 10 um in 20 rows, 16 and 5 a row. A poly bar runs between the rows and above and below them, each contacted along its whole length and strapped in m1 into a 4 um trunk beside the device, so that no point of a finger is more than about 5 um of poly from a contact. The gate tracks are 2.5 um wide, in m2 and m3 where they cross the output devices through an empty row slot, and the devices that drive the gates open the rows next to the output devices. Every finger of a device is drawn alike, so the merged netlist still holds one XMP and one XMN.
+
+   ``make resistance`` gives each gate's resistance from the drawn layout: the gate current enters every finger along its channel in proportion to its area and leaves at the source and drain contacts of the drivers on one side, through poly, licons, li, mcons and the metals at the kit's values. The test in ``tests/test_resistance.py`` measures one finger contacted at one end, whose far end sits at half the finger's resistance and whose power-equivalent resistance is a third of it, plus the contacts and wire.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Gate
+        - From the drivers that hold it off
+        - From the driver that turns it on
+      * - MP (gate_p)
+        - 4.21 Ohm to the farthest finger, 3.63 Ohm power-equivalent (XPE, XPH, XHOLD_P)
+        - 6.71 Ohm, 6.13 Ohm (XNON)
+      * - MN (gate_n)
+        - 4.86 Ohm, 3.94 Ohm (XNE, XNH, XHOLD_N)
+        - 12.76 Ohm, 11.84 Ohm (XPON)
+
+   The turn-on drivers are single fingers of about 6 um, whose own straps and single feeds set most of their figure, against about 1 kOhm of their channel. ``python3 layout/series_gate.py tt ss_cold ff_hot`` runs bench ``core`` on a copy of the merged extraction with the larger figure of each gate, 6.71 Ohm and 12.76 Ohm, in series between its drivers and its device, with the ready sensor and the bench's probe on the device side. No edge turned a device back on. The largest drive of each device while the other was on stayed under a fifth of the bench's 1 V threshold:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Dead time, both carriers
+        - MP's drive while MN is on
+        - MN's drive while MP is on
+        - Same without the resistors (bench ``core``)
+      * - tt
+        - 47.38 to 49.50 ns
+        - 0.145 V
+        - 0.072 V
+        - 47.41 to 49.51 ns, 0.128 V, 0.058 V
+      * - ss_cold
+        - 52.36 to 54.85 ns
+        - 0.124 V
+        - 0.059 V
+        - 52.30 to 54.85 ns, 0.110 V, 0.048 V
+      * - ff_hot
+        - 42.12 to 43.99 ns
+        - 0.194 V
+        - 0.093 V
+        - 42.14 to 44.01 ns, 0.170 V, 0.076 V
+
+Ready sensors at the gates' far end
+   The ready sensors took their gate from the driver end of 130 to 160 um tracks, so with resistance in the gate they saw the gate move before the device did. Each sensor now has a track of its own from an m1 line beside the device's trunk, which joins the trunk only at the last bar, 126 to 130 um from where the drive tracks land. In the capacitance-only extraction the gate is one node, so the sensors and bench ``core`` read the same voltage as the device. In the copy that ``layout/series_gate.py`` writes, the sensor's gate and the net that bench ``core`` probes are on the device side of the resistor.
+
+Gate trunks beside OUT
+   The first drawing of the rows put both trunks on the devices' right, where MP's trunk lay under the OUT plate, and the extraction gave 464 fF from gate_p to OUT against 151 fF before, added to MP's Miller capacitance. Each trunk now faces its own device's source plate, MP's on the left towards PVDD and MN's on the right towards PGND, and the source plates end short of the trunks, which only the stripes cross. Narrowing the trunks from 8 to 4 um took a further 120 fF off gate_p and 120 fF off gate_n and added 0.5 Ohm to each gate's figure. Gate_p has 192 fF to OUT and 424 fF to PVDD, and gate_n 68 fF to OUT and 194 fF to PGND.
+
+Latch-up distance beside the trunk
+   With MP's trunk and hold resistors on one side of its diffusion, the far edge of each row sat 15.1 um from the other side of its well ring, against Magic's LU.3 limit of 15 um. That side of the ring now keeps 0.3 um from the row's poly bar.
+
+Guard ring ties
+   The guard rings were tied to their supplies by one via (MP's p ring, MN's n-well ring), two (MN's p ring) or none (the block's ring), and LVS cannot see a missing tie because Magic joins taps through the substrate. The output devices' rings are now 2 um wide, and every ring side that no plate covers has m2 over it with a via array along its whole length: MP's well ring into the PVDD plate, which also covers its left side, the p rings and the block's ring into VSS plates in m3 above and below the whole layout, and MN's n-well ring into a VPWR rail in m2 beyond the outer rings. VSS and VPWR have their pins on these plates, which reach the channel's tracks at the right end of the layout. The sides under the OUT and PGND plates have only their own m1, about 15 Ohm along a 233 um side that is tied at both ends. ``layout/power_stage.py`` prints the vias of each tie:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ring
+        - Supply
+        - Vias
+      * - MP's well ring
+        - PVDD
+        - 5,700
+      * - MP's p ring
+        - VSS
+        - 1,488
+      * - MN's p ring
+        - VSS
+        - 576
+      * - MN's n-well ring
+        - VPWR
+        - 828
+      * - The block's ring
+        - VSS
+        - 2,382
+
+Latches beside MN
+   The level-shifter latches, whose keepers are 0.42 um wide, sat about 55 um from MN's OUT diffusion with only p+ rings in between, and a p+ ring collects none of the electrons that OUT injects below ground. The rows now open with the gate drivers and end with the level shifters and the ready sensors, so the nearest latch device is 117 um from MN's OUT diffusion. MN's n-well ring on VPWR, which does not carry the output stage's current, is the collector between MN and the rest of the layout, now 2 um wide and tied along its top and bottom.
+
+Bench core on every finger
+   The rows of short fingers raise the extraction from 100 to 499 MOSFETs, while the merged netlist that the whole channel simulates stays at 62. On the extraction finger by finger bench ``core`` took 2.7 s of CPU a carrier cycle at tt, against 0.62 s on the merged netlist, with dead times within 0.15 ns of each other. ``signoff/power_stage.toml`` now simulates the merged netlist as well.
 
 Transconductor, OTAs and integrators
 ------------------------------------
