@@ -163,8 +163,6 @@ class FingerArray:
         self.name, self.model = name, model
         self.drain, self.gate, self.source, self.body = drain, gate, source, body
         self.finger, self.l, self.per_row, self.rows, self.trunk = snap(finger), l, per_row, rows, trunk
-        self.nf = per_row * rows
-        self.w = self.finger
         self.pmos = "pfet" in model
         self.sd = snap(max(SD, 0.72 - l))
         self.length = snap((per_row + 1) * self.sd + per_row * l)

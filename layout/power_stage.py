@@ -52,8 +52,6 @@ class Layout:
         self.draw = Drawer(self.layout, self.top)
         # (net, x, y) of the pins reached on m1 from below the channel
         self.lower = []
-        # net: the x of each via where its track runs out over the output devices
-        self.left_reach = {}
 
     def place(self, mos, x, y, mirror_x=False, mirror_y=False):
         cell = self.layout.create_cell(mos.name)
