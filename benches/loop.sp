@@ -8,10 +8,12 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 * entered from the loaded point next to it, because a larger step leaves the loop dropping pulses
 * near the shortest pulse for about 40 us at 800 kHz
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
-* with ramps=1 (make duty-range, at 800 kHz) each loaded point is then ramped toward 96% and 4%,
-* which drops pulses at its far end, and the loop takes up to 55 us (ss_cold) to recover from that
+* at 800 kHz the 10% and 90% points sit near the shortest pulse that the handshake makes, and the
+* loop drops pulses for up to 55 us (ss_cold) after a loaded point
+.param trecover={fsel*35u}
+* with ramps=1 (make duty-range, at 800 kHz) each loaded point is then ramped toward 96% and 4%
 .param ramps=0
-.param nramp={16*fsel*ramps} tduty={nramp*tc+1n} trecover={fsel*ramps*35u}
+.param nramp={16*fsel*ramps} tduty={nramp*tc+1n}
 .param w0={ten+tstart} tp3={w0+5*tc}
 .param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
 .param w2={tp2+tsettle+trecover} tp4={w2+101*tc}
