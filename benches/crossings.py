@@ -28,6 +28,8 @@ CORNERS = [
      "params": {"vpwr": 3.0}},
     {"name": "ff_hot_high_rc", "process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high",
      "params": {"vpwr": 5.5}},
+    {"name": "ss_cold_low_core_high_vpwr", "process": "ss", "vdd": 1.62, "temp": -20, "res": "high", "cap": "high",
+     "params": {"vpwr": 5.5}},
 ]
 
 

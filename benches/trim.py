@@ -11,8 +11,8 @@ TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 
 NOMINAL_CODE = 8
 HIGHEST_CODE = 15
-# the carrier's DAC: 22 fixed mirror units and one unit a code, so 30 units at code 8
-FIXED_UNITS = 22
+# the carrier's DAC: 21 fixed mirror units and one unit a code, so 29 units at code 8
+FIXED_UNITS = 21
 SEARCH_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}
 LEAF_CELLS = ("carrier", "bias", "ota_n", "comparator", "sky130_fd_sc_hd__buf_2")
 PARENT_CELLS = ("integrator2",)

@@ -2,16 +2,20 @@
 
 * bias
 xmib IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; lvt keeps ib high for the bias cascode
-xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, 1 ua tail
+xmtailb nref IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 ua into the nmos reference
+xmnref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; nmos reference
+xmtail tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 ua tail
 
 * v1ref across rc
 * mirrors whose ratio sets ic are built from one unit size, because the kit scales its
 * corner shift of vth with an instance's width. a group of units is one instance with
 * m for its current and mult for its mismatch, which the kit divides by sqrt(mult)
-xmin_ref fold V1REF tail VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; high vt lets gn sit a follower vgs above
-xmin_rc gn rc tail VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the reference input
-xmload fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for gain
-xmload_out gn fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the load diode
+* the input pair is native, so its tail keeps room at v1ref = 0.32 v and gn can reach a
+* follower vgs above 0.6 v
+xmin_ref mirror V1REF tail VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmin_rc gn rc tail VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for gain
+xmload_out gn mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the load diode
 xcgn gn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole for phase margin
 xmfollow pref gn rc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vgs keeps gn in the ota range
 xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; rc is 2 units plus 1 unit parallel 3
@@ -20,11 +24,11 @@ xrc3 rc2 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
 xrc4 rc2 rc4 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
 xrc5 rc4 rc5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
 xrc6 rc5 VSS VSS sky130_fd_pr__res_high_po w=1 l=75.8 ; unit resistor
-xmpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=59 m=59 ; 59 units set code 8 on target
+xmpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=55 m=55 ; 55 units put both ends of the r and c spread inside the trim range
 
 * trim dac
-xmfix dacsum pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=22 m=22 ; 22 fixed units, 30 at code 8
-xmdac0 dac0 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lsb, 3.3 % of code 8
+xmfix dacsum pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=21 m=21 ; 21 fixed units, 29 at code 8
+xmdac0 dac0 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lsb, 3.4 % of code 8
 xmdac1 dac1 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 ; bit 1, 2 units
 xmdac2 dac2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 ; bit 2, 4 units
 xmdac3 dac3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; bit 3, 8 units

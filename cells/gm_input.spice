@@ -43,7 +43,7 @@ xpcs vcq nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=
 
 * positive side
 xtailp tp nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA tail
-xfbp dp FBP tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
+xfbp dq FBP tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
 xinp xp INP tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vt for the 0.55 V low end, area for matching
 xrl_a VDD lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel, with a load string drops as the folding node
 xrl_b VDD lp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ half unit, two in parallel
@@ -63,13 +63,20 @@ xrlo_5 rlo4 rlo5 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrlo_6 rlo5 rlo6 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrlo_7 rlo6 rlo7 VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
 xrlo_8 rlo7 lpo VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ unit
-xldp dp dp lpd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
+xldp dq dp lpd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
 xlop xp dp lpo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short load keeps xinp out of triode
-xmp APP xp fold VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four load fingers, sources from the folding node
+* xmp's gate sits a native follower's vgs below xp, so xinp keeps 0.15 v of vds at full
+* scale with vpwr at 5.5 v and vdd at 1.62 v. the diode has the same shift, which keeps
+* both loads at one vds
+xshd VDD dq dp VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ level shift in the diode
+xshdb dp nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA
+xsho VDD xp gp VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ level shift to the follower gate
+xshob gp nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA
+xmp APP gp fold VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four load fingers, sources from the folding node
 xsp zp nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 mult=2 m=2 $ 4 uA sink, two units
 xscp APP vci zp VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, 0.1% gm error needs 250M, fingers as xprc0
 xcmp APP cp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF miller, about 2 MHz loop
-xrzp cp xp VSS sky130_fd_pr__res_high_po w=1 l=50 $ 17k zero keeps 60 degrees with the larger input pair
+xrzp cp xp VSS sky130_fd_pr__res_high_po w=1 l=75.8 $ 25k zero, one unit, pays for the level shift's pole
 
 * negative side
 xtailn tn nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA tail

@@ -41,6 +41,12 @@ echo "ic8_err_pct = $&ic8_err"
 echo "ff_match_pct = $&ff_match"
 echo "icar_ua = $&icar"
 
+* converter inside its input range: tail source headroom and rc against v1ref
+let conv_tail_mv = v(xdut.tail)[0]*1e3
+let conv_err_mv = (v(xdut.rc)[0] - v(v1ref)[0])*1e3
+echo "conv_tail_mv = $&conv_tail_mv"
+echo "conv_err_mv = $&conv_err_mv"
+
 * every trim code, sourcing
 alter vphase dc = $&vdd
 dc vcode 0 15 1
