@@ -81,6 +81,9 @@ First OTA gain into R2
 First integrator preset
    The VCM and V1REF dividers cannot carry the current of R1, R3 and the transconductor. While PRESET is high, ota_p follows V1REF and drives VG1 through a switch, its output is disconnected from V1, and V1 is held at VCM.
 
+Follower headroom at full scale
+   With ss transistors at -20 C, VDD at 1.62 V and VPWR at 5.5 V, full scale is 0.69 V each way and INP reaches 1.24 V. The positive follower's PMOS (xmp) sources from the folding node, 0.24 V below VDD, and needed 0.79 V of gate drive at 6.75 uA, and its gate was the amplifier's output itself. At full scale the input device had 10 mV across it (39 mV at +0.5 V), APP lagged INP by 77 mV, and the average transconductance from zero to full scale read 9.4% low against 1/R_E (``gm_dc.gm_fs_err_pct``). The amplifier's output now drives xmp's gate through a native follower (nfet_05v0_nvt, w = 40 um, l = 0.9 um, 1 uA), and the diode of its mirror load gets the same follower, so both loads keep one drain voltage and the systematic offset is unchanged. A native's gate-source voltage falls with temperature as the PMOS loads' does: the shift is 0.21 to 0.23 V at ss and -20 C, where the input device now keeps 0.15 V at full scale, and 0.14 to 0.17 V at ff and 85 C, where the loads' own gate drive is only 0.33 V and the low end of the input still leaves them 0.13 V. The followers' pole took the follower loop's margin at ff_hot from 56.7 to 48.1 degrees, and a Miller zero resistor of one unit (25 kOhm, from 17 kOhm) brought it to 57.5 degrees. The followers draw 2 uA, and bench ``iq`` at tt reads 0.345 mA against 0.340 mA before this change and the converter's below. ``gm_dc`` now reads -0.22% at this crossing and -0.16, -0.18 and -0.53% at tt, ss_cold and ff_hot, and its systematic offset is 0.74, -0.87 and 2.23 nA. ``python3 benches/blocks/offset_sigma.py 40`` gives a sigma of 18.3 nA, against 17.5 nA from the same command before. The added devices change every sample's draw, so the two sets cannot be compared sample by sample, and the difference is within the spread of a 40-sample estimate. A 5 mV shift on either native follower moved the offset by 0.2 nA.
+
 Bias, carrier and comparator
 ----------------------------
 
@@ -90,8 +93,14 @@ PMOS thresholds at ss_cold
 Converter output range
    With a low-threshold PMOS input pair the converter's amplifier could not reach V1REF plus the follower's gate voltage, so Rc was held at 0.536 V instead of 0.593 V at ff_hot. A regular-threshold input pair with a low-threshold follower fixed it.
 
+Converter input range at VPWR 5.5 V
+   The regular-threshold PMOS pair needed about 1.15 V of gate drive with ss transistors at -20 C. With V1REF at 0.59 V (VPWR 5.5 V) and VDD at 1.62 V its tail kept 12 mV (145 mV at ss_cold), the converter's unity gain fell from 3.3 to 0.40 MHz, and Rc sat 4.7 mV below V1REF. The pair is now native NMOS (nfet_05v0_nvt, w = 20 um, l = 2 um) on a low-threshold PMOS mirror, with a 1 uA NMOS tail fed from the carrier's IB. Its gate-source voltage of about 0.2 V leaves the tail 132 mV at the lowest V1REF (0.32 V at ss_cold), and the output can reach a follower's gate voltage above V1REF at every corner. The tail costs 1 uA more. ``carrier_dc`` prints the tail's drain-source voltage (``conv_tail_mv``) and Rc's voltage against V1REF (``conv_err_mv``), and at the crossing they read 354 mV and -0.97 mV, with a unity gain of 6.2 MHz.
+
 Trim switch leakage at 85 C
    Low-threshold PMOS switches of L = 0.35 um leaked 0.2 uA when off at 85 C and squeezed the trim range to 0.81 to 1.13. At L = 2 um the leakage is 0.9 nA. NMOS switches were too weak to pass about 1 V at VDD = 1.62 V, so the switches are PMOS with their own inverters.
+
+Trim range over R and C
+   At 27 C and nominal supplies, the carrier current that puts the triangle on target differs by a factor of 1.69 between low R and C and high R and C, because Rc and C2 follow their corners (sheet resistance +13.8% and -14.8%, MIM capacitance +11.5% and -11%), and the transistors add about 1%. With 22 fixed units and 59 reference units the high-R-and-C corners needed code 15.6 to 16, so ss_cold ended at code 15 with 1.8% left and ff with high R and C at 5.9%. A linear 4-bit DAC whose step is at most 3.5% of the code-8 current spans at most (1 + 7 x 0.035)/(1 - 8 x 0.035) = 1.73, so the spread leaves little room at either end whatever the sizes. The DAC now has 21 fixed units (span 1.71, steps of 3.4%) and the reference 55 units. The triangle then goes as (21 + code)/29 of its value at code 8, and at 27 C the target lies at code 14.1 to 14.5 for high R and C and at code -0.1 to 0.4 for low R and C, where code 0 is within 0.7% of it (trim bench at the three corners and the five crossings of ``make crossings``). The typical corner trims to code 7, and code 8 reads 4.5% high there. Over 8 fixed-seed mismatch samples at tt (``signoff sim signoff/receiver_driver.toml trim --corner tt --samples 8 -j 2``) the trimmed triangle is within -0.75 to +1.26% and the untrimmed sigma is 1.2%.
 
 Comparator offset from its output inverter
    A plain output inverter switched away from the gain stage's balance point and gave 0.5 to 1.2 mV of offset, 6 ns at 0.2 V/us. The output inverter now copies the gain stage's bias, so it switches where that stage balances.
@@ -477,13 +486,276 @@ Resistor ratio sigma
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs every block bench (stab, trim, ps_timing, gm_dc, ota_ac, carrier_dc, comparator_tran, bias_op, ref_settle) at four crossings of the specification's ranges, with every row of the project's configuration whose figure those benches print: ss transistors at -20 C with VDD 1.98 V and VPWR 5.5 V and high R and C, ff transistors at 85 C with VDD 1.62 V and VPWR 3.0 V and low R and C, ss transistors at -20 C with 1.62 V, 3.0 V and low R and C, and ff transistors at 85 C with 1.98 V, 5.5 V and high R and C. The power stage is its extracted layout.
+``make crossings`` runs every block bench (stab, trim, ps_timing, gm_dc, ota_ac, carrier_dc, comparator_tran, bias_op, ref_settle) at five crossings of the specification's ranges, with every row of the project's configuration whose figure those benches print and that applies at every corner. The crossings are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors, temperature
+     - VDD, VPWR
+     - R and C
+   * - ss_cold_high_supply
+     - ss, -20 C
+     - 1.98 V, 5.5 V
+     - high
+   * - ff_hot_low_supply
+     - ff, 85 C
+     - 1.62 V, 3.0 V
+     - low
+   * - ss_cold_low_rc
+     - ss, -20 C
+     - 1.62 V, 3.0 V
+     - low
+   * - ff_hot_high_rc
+     - ff, 85 C
+     - 1.98 V, 5.5 V
+     - high
+   * - ss_cold_low_core_high_vpwr
+     - ss, -20 C
+     - 1.62 V, 5.5 V
+     - high
+
+The last one is where a signal that scales with VPWR meets the least core headroom: the input at full scale (0.69 V each way about 0.9 V) and V1REF (0.59 V). It is also kept in CI by rows of the project's own at ss_cold with VPWR at 5.5 V (transconductor_full_scale_crossing, converter_tail_headroom_crossing, converter_error_crossing, triangle_amplitude_crossing). The power stage is its extracted layout.
 
 The first run missed one row. The folding-node booster of the transconductor had 49.07 degrees of phase margin with ff transistors at high R and C, against 50. Its only low-frequency pole was the gate of its cascode (about 150 fF on about 20 MOhm), so its crossover followed the devices' gm, and at that crossing high resistors lifted the folding sources off the edge of triode, raising the loop gain by 2.5 dB into the booster's own mirror pole near 10 MHz. A 34 fF MIM capacitor from the booster's output to VDD now sets its crossover near 6 MHz, and its margin is 60.3 to 69.3 degrees at the three corners and the four crossings.
 
 After that change every bench ran and every row held at the four crossings. The least margins were: integrator 1 phase margin 61.1 degrees (ff at 1.62 V), integrator 2 62.4 degrees (ff at 1.62 V), folding booster 60.3 degrees (ff, high R and C), triangle amplitude -5.9% after trim (ff, high R and C), carrier edge step 5.1% (ff at 1.62 V), ready time 19.6 ns (ff at 1.62 V), V2 at preset release 6.6 mV (ss, low R and C). The trim sits at its top code (15) with ss transistors at 5.5 V and with ff transistors at high R and C, where the untrimmed triangle is 19 to 23% low, and at code 1 with the low-R crossings, where it is 27 to 33% high.
 
 After the transconductor was resized for its offset, only benches ``gm_dc`` and ``stab`` were run again at the four crossings, from the configuration that ``benches/crossings.py`` writes. Every phase margin was 54.5 degrees or more (the sink booster with ss transistors and low R and C; the transconductor's own loop 56.1 degrees with ff transistors at 1.62 V), the systematic offset 0.28 to 1.15 nA and the nonlinearity at most 0.014%. The other block benches were not run again there.
+
+The fifth crossing was added later. With the circuit as it then stood, the transconductor's average gm at full scale read 9.4% low there (see Follower headroom at full scale), the converter's tail kept 12 mV (see Converter input range at VPWR 5.5 V), and the trim ended at its top code with 5.9% left at two crossings (see Trim range over R and C). After those three changes, ``make crossings`` (7.6 minutes on 2 cores) and ``signoff sim signoff/receiver_driver.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` for each block bench gave the figures below. Every row held at the three corners and at the five crossings except one, V2 at preset release at the fifth crossing (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row's limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.98 V, 5.5 V
+     - ff, 1.62 V, 3.0 V
+     - ss, low R and C
+     - ff, high R and C
+     - ss, 1.62 V, 5.5 V
+   * - ``gm_dc.gm_fs_err_pct`` (within 1%)
+     - -0.16
+     - -0.18
+     - -0.53
+     - -0.13
+     - -0.25
+     - -0.24
+     - -0.18
+     - -0.22
+   * - ``gm_dc.offset_na``
+     - 0.74
+     - -0.87
+     - 2.23
+     - 0.24
+     - 0.90
+     - 0.63
+     - 1.50
+     - -0.89
+   * - ``stab.pm_gm_deg`` (50 or more)
+     - 65.6
+     - 73.8
+     - 57.7
+     - 74.1
+     - 55.5
+     - 60.1
+     - 67.2
+     - 73.8
+   * - ``stab.pm_fold_boost_deg`` (50 or more)
+     - 66.5
+     - 74.1
+     - 61.6
+     - 71.9
+     - 60.8
+     - 64.6
+     - 70.0
+     - 74.1
+   * - ``stab.pm_sink_boost_deg`` (50 or more)
+     - 63.5
+     - 71.5
+     - 53.6
+     - 67.9
+     - 58.3
+     - 54.4
+     - 69.9
+     - 68.7
+   * - ``stab.pm1_deg``, least of both carriers (50 or more)
+     - 70.4
+     - 73.8
+     - 62.4
+     - 73.0
+     - 61.6
+     - 63.5
+     - 73.9
+     - 71.0
+   * - ``stab.pm2_deg``, least of both carriers (50 or more)
+     - 78.4
+     - 93.7
+     - 63.0
+     - 93.5
+     - 62.4
+     - 74.6
+     - 81.9
+     - 93.9
+   * - ``stab.pm_preset1_deg``, ``pm_preset2_deg``, least (50 or more)
+     - 93.1, 90.4
+     - 83.6, 99.9
+     - 96.4, 64.4
+     - 96.2, 102.4
+     - 87.6, 79.5
+     - 72.2, 82.9
+     - 101.6, 68.7
+     - 79.1, 99.8
+   * - ``carrier_dc.conv_tail_mv`` (100 or more)
+     - 246
+     - 132
+     - 486
+     - 354
+     - 264
+     - 132
+     - 487
+     - 354
+   * - ``carrier_dc.conv_err_mv`` (within 2 mV)
+     - 0.46
+     - -0.13
+     - 0.94
+     - -0.09
+     - 0.95
+     - -0.15
+     - 0.97
+     - -0.97
+   * - ``carrier_dc.pm_car_deg`` (50 or more)
+     - 70.3
+     - 71.0
+     - 68.8
+     - 71.2
+     - 69.6
+     - 68.7
+     - 71.0
+     - 71.7
+   * - ``carrier_dc.updown_mismatch_pct``
+     - 0.14
+     - -0.38
+     - 0.37
+     - -0.09
+     - 0.35
+     - -0.50
+     - 0.53
+     - -0.72
+   * - ``trim.trim_code``
+     - 7
+     - 14
+     - 0
+     - 14
+     - 0
+     - 0
+     - 14
+     - 14
+   * - ``trim.tri_err_pct``, 400 and 800 kHz (within 10%)
+     - 0.98, 0.63
+     - -0.08, -0.35
+     - -2.93, -3.35
+     - 1.20, 0.93
+     - -2.78, -3.22
+     - 0.97, 0.62
+     - -3.70, -4.03
+     - -1.77, -2.03
+   * - ``trim.tri_untrimmed_pct``, 400 kHz
+     - 4.5
+     - -16.9
+     - 33.1
+     - -15.8
+     - 33.3
+     - 38.5
+     - -19.9
+     - -18.1
+   * - ``trim.v2_step_pct``, greatest (at most 10%)
+     - 5.4
+     - 3.2
+     - 4.1
+     - 2.9
+     - 5.2
+     - 2.1
+     - 4.2
+     - 3.1
+   * - ``ps_timing.ready_ns`` (at most 25 ns)
+     - 16.1
+     - 20.0
+     - 11.2
+     - 12.5
+     - 19.6
+     - 18.9
+     - 12.4
+     - 14.9
+   * - ``ref_settle.v2_err_mv`` (within 8 mV)
+     - 1.80
+     - 5.09
+     - 2.13
+     - 2.07
+     - 2.08
+     - 6.83
+     - 1.59
+     - 9.44, missed
+
+V2 at preset release missed its row at the fifth crossing. A rerun of that deck that also read VG2 put V2 9.55 mV above VG2 and VG2 within 0.33 mV of VCM, so the drop is across integrator 2's preset switch (xpren, w = 8 um), which carries the carrier current while the carrier is held. With ss transistors at -20 C and its gate at 1.62 V the switch is about 1.2 kOhm, and with VPWR at 5.5 V the current at code 8 is 8.1 uA. The carrier as it was before this change read 9.04 mV there, and the larger code-8 current of the new DAC adds 0.4 mV. A copy with the switch twice as wide (w = 16 um) read 5.06 mV at this crossing and 3.65 mV with ss transistors and low R and C. The switch is not changed here, so the row stays missed at this crossing.
+
+Whole channel at the fifth crossing
+   ``signoff sim signoff/receiver_driver.toml loop --corner ss_cold --at vpwr=5.5 --samples 0 -j 2`` ran bench loop at this crossing after the fixes above, on the power stage as drawn at the time (406 and 467 s of analysis at 400 and 800 kHz). Before them the gain error read -1.48% in both ranges.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 400 kHz
+        - 800 kHz
+        - tt, 400 kHz
+        - tt, 800 kHz
+      * - Gain error (%)
+        - -0.179
+        - -0.172
+        - -0.155
+        - -0.162
+      * - Duty at the 10% and 90% points (%)
+        - 10.09, 89.95
+        - 10.09, 89.95
+        - 10.04, 89.92
+        - 10.04, 89.91
+      * - Periods with one pulse, 10% and 90% windows
+        - 100, 100
+        - 100, 98
+        - 100, 100
+        - 100, 100
+      * - Rising dead time (ns)
+        - 44.9 to 46.2
+        - 45.0 to 46.0
+        - 48.0 to 50.0
+        - 47.9 to 49.9
+      * - Falling dead time (ns)
+        - 43.3 to 44.7
+        - 43.0 to 64.1
+        - 45.6 to 47.4
+        - 45.4 to 47.7
+      * - Through-current (mA)
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Triangle ratio
+        - 3.38
+        - 3.34
+        - 3.52
+        - 3.49
+      * - Duty range under load at 800 kHz (%)
+        -
+        - 11.4 to 88.4
+        -
+        - 11.7 to 88.1
+
+   The tt columns come from ``signoff sim signoff/receiver_driver.toml loop --corner tt --samples 0 -j 1 --at fsel=0`` and ``--at fsel=1`` (397 and 443 s of analysis). At the fifth crossing and 800 kHz two periods of the 90% window held two pulses. A copy of the deck that also saved the handshake's signals (same figures) showed the cause. In four periods of that window the falling dead time took one clock more (64 ns against 43 to 45 ns), because RDY_HI rose 16.60 to 16.66 ns after RST_HI, where every other edge of the window took 13.0 to 16.4 ns and was captured a clock earlier. The inductor current was near zero at those edges, so during the longer dead time OUT fell to 0.5 to 2.3 V, rose back to 4.8 to 5.6 V, and fell again when MN turned on, which the count reads as a second pulse. The two-clock wait leaves about 16.5 ns after RST_HI, because the logic's 10 ns output delay in simulation takes the rest, and the high side's path from reset to ready is 14.9 ns in block bench ``ps_timing`` at this crossing but up to 16.7 ns in the loop, where OUT moves during the turn-off. This belongs to the power stage and the handshake, which are not changed here.
 
 Pulses dropped after the duty ramps
    At 800 kHz the 10% window opened 25 us after the ramp toward 4% duty, where the handshake cannot make the pulse and drops it. The loop was still recovering then (duty 12 to 14% in the ten periods before the window), and two or three periods near the start of the window held no pulse (98 or 99 of 100 at every corner), while the rest of the window held one in each. A comparator crossing of under 1 mV above V1 was too short for the capture flop. The DC windows after the ramps now open 15 us later, and every window holds 100 (bench loop at 800 kHz at tt, ss_cold and ff_hot).
