@@ -57,6 +57,10 @@ let low = -full
 dc vdiff $&low $&full $&step
 let x = v(diff)
 let y = i(vout)
+let points = length(x)
+if points <> 41
+  echo "Error: the full-scale sweep has $&points points, not 41"
+end
 let y0 = y[20]
 let gm_re = -i(vre)[20]/0.25
 let nonzero = abs(x) gt vpwr/320
