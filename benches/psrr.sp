@@ -3,9 +3,10 @@ psrr: output against half the power rail before and after a 300 mV rail step
 .param fc={400k*(1+fsel)} tc={1/fc}
 .param vstep={vpwr < 4.25 ? 0.3 : -0.3}
 .param ten=2u tstart=40u tsettle=25u
-* the output offset settles to 0.05 mV about 40 us after enable at ss_cold
-.param wa={ten+tstart} tstep={wa+21*tc}
-.param wb={tstep+tsettle} tend={wb+21.2*tc}
+* the output offset settles to 0.05 mV about 40 us after enable at ss_cold. windows of ten cycles read
+* within 4 uV of twenty, because the R1 C1 correction makes each mean exact by charge balance
+.param wa={ten+tstart} tstep={wa+11*tc}
+.param wb={tstep+tsettle} tend={wb+11.2*tc}
 .csparam wa={wa} wb={wb} tend={tend} vstep={vstep}
 
 * rail step toward the middle of its range, the DC block and the damper kept at the new mean
@@ -35,8 +36,8 @@ set num_threads=1
 tran 0.5n $&tend 0 10n
 rusage time
 write wave.raw
-echo "window before $&wa 20"
-echo "window after $&wb 20"
+echo "window before $&wa 10"
+echo "window after $&wb 10"
 echo "step rail $&vstep"
 .endc
 .end

@@ -9,8 +9,8 @@ xinvrn rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xinvrp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 
 * preset shorts C2
-xpren V2 PRESET VG2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 500 ohm, carries ic while the carrier is held
-xprep V2 run VG2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 500 ohm, carries ic while the carrier is held
+xpren V2 PRESET VG2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 150 ohm at tt, 520 at ss_cold, carries ic while the carrier is held
+xprep V2 run VG2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 150 ohm at tt, 520 at ss_cold, carries ic while the carrier is held
 
 * integrator
 xc2 VG2 V2 sky130_fd_pr__cap_mim_m3_1 w=104.7 l=104.7 $ 22 pF
