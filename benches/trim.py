@@ -14,8 +14,8 @@ HIGHEST_CODE = 15
 # the carrier's DAC: 22 fixed mirror units and one unit a code, so 30 units at code 8
 FIXED_UNITS = 22
 SEARCH_CONDITIONS = {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}
-LEAF_CELLS = ("carrier", "bias", "ota_n", "comparator", "sky130_fd_sc_hd__buf_2")
-PARENT_CELLS = ("integrator2",)
+LEAF_CELLS = ("carrier", "bias", "ota_p", "ota_n", "comparator", "sky130_fd_sc_hd__buf_2")
+PARENT_CELLS = ("integrator1", "integrator2")
 
 # preset is released a quarter period into the first high phase, where the
 # triangle crosses its centre; the next period is skipped and the four after
@@ -29,6 +29,11 @@ STEP_AVERAGE = 5e-9
 
 class BenchError(Exception):
     pass
+
+
+def carrier_units(code):
+    """Units of carrier current at a trim code; the triangle's amplitude is proportional to them."""
+    return FIXED_UNITS + code
 
 
 def carrier_period(fsel):
@@ -175,11 +180,11 @@ def half_peak_to_peak(times, values, start, stop):
 def closest_code(measure, target, low=0, high=HIGHEST_CODE, first=NOMINAL_CODE):
     """Code whose measured value is closest to target.
 
-    The triangle's amplitude goes as 1 / (FIXED_UNITS + code), so the value at `first` predicts
-    the code. Secant steps on the reciprocal of the value follow, and the search ends by walking
-    one code at a time until the target lies between two neighbouring codes or the range ends.
-    The values must change monotonically with the code, either way round. Each code is measured
-    at most once.
+    The value at `first` predicts the code through carrier_units. Secant steps
+    on the value follow, and the search ends by walking one code at a time
+    until the target lies between two neighbouring codes or the range ends.
+    The values must change monotonically with the code, either way round.
+    Each code is measured at most once.
     """
     measured = {}
 
@@ -195,14 +200,15 @@ def closest_code(measure, target, low=0, high=HIGHEST_CODE, first=NOMINAL_CODE):
         return max(low, min(high, int(round(code))))
 
     previous = clamp(first)
-    current = clamp((FIXED_UNITS + previous) * value(previous) / target - FIXED_UNITS)
+    per_unit = value(previous) / carrier_units(previous)
+    current = min(range(low, high + 1), key=lambda code: abs(carrier_units(code) * per_unit - target))
     if current == previous:
         current = previous + 1 if previous < high else previous - 1
     for _ in range(high - low):
         if value(current) == value(previous):
             raise BenchError("the trim does not change the value")
-        slope = (1.0 / value(current) - 1.0 / value(previous)) / (current - previous)
-        following = clamp(current + (1.0 / target - 1.0 / value(current)) / slope)
+        slope = (value(current) - value(previous)) / (current - previous)
+        following = clamp(current + (target - value(current)) / slope)
         if abs(following - current) <= 1 or following in measured:
             break
         previous, current = current, following
@@ -303,6 +309,25 @@ class Bench:
                 "step": edge_step(times, values, first_peak, period, MEASURED_PERIODS)}
 
 
+def trim_figures(bench, corner, fsel):
+    """Search the code at the search conditions, then measure it and the nominal code at the corner."""
+    search_target = target_amplitude(SEARCH_CONDITIONS["vpwr"], fsel)
+    code = closest_code(lambda c: bench.amplitude(SEARCH_CONDITIONS, c, "search"), search_target)
+    target = target_amplitude(corner["vpwr"], fsel)
+    trimmed = bench.triangle(corner, code, "corner")
+    untrimmed = bench.amplitude(corner, NOMINAL_CODE, "corner")
+    return {
+        "trim_code": code,
+        "tri_amplitude_mv": trimmed["amplitude"] * 1e3,
+        "tri_peak_mv": trimmed["peak"] * 1e3,
+        "tri_err_pct": (trimmed["amplitude"] / target - 1) * 100,
+        "v2_step_mv": trimmed["step"] * 1e3,
+        "v2_step_pct": trimmed["step"] / trimmed["amplitude"] * 100,
+        "tri_untrimmed_pct": (untrimmed / target - 1) * 100,
+        "trim_runs": bench.runs,
+    }
+
+
 def main():
     try:
         run_dir = os.environ["SIGNOFF_DIR"]
@@ -315,24 +340,16 @@ def main():
         return 2
 
     try:
-        bench = Bench(run_dir, header, netlist, fsel)
-        search_target = target_amplitude(SEARCH_CONDITIONS["vpwr"], fsel)
-        code = closest_code(lambda c: bench.amplitude(SEARCH_CONDITIONS, c, "search"), search_target)
-        target = target_amplitude(corner["vpwr"], fsel)
-        trimmed = bench.triangle(corner, code, "corner")
-        untrimmed = bench.amplitude(corner, NOMINAL_CODE, "corner")
+        figures = trim_figures(Bench(run_dir, header, netlist, fsel), corner, fsel)
     except BenchError as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
 
-    print(f"trim_code = {code}")
-    print(f"tri_amplitude_mv = {trimmed['amplitude'] * 1e3:.4f}")
-    print(f"tri_peak_mv = {trimmed['peak'] * 1e3:.4f}")
-    print(f"tri_err_pct = {(trimmed['amplitude'] / target - 1) * 100:.4f}")
-    print(f"v2_step_mv = {trimmed['step'] * 1e3:.4f}")
-    print(f"v2_step_pct = {trimmed['step'] / trimmed['amplitude'] * 100:.4f}")
-    print(f"tri_untrimmed_pct = {(untrimmed / target - 1) * 100:.4f}")
-    print(f"trim_runs = {bench.runs}")
+    for name in ("trim_code", "trim_runs"):
+        print(f"{name} = {figures[name]}")
+    for name, value in figures.items():
+        if name not in ("trim_code", "trim_runs"):
+            print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -205,9 +205,11 @@ def search(table, target, most=6):
     return code
 
 
-def carrier_table(scale, fixed=trim.FIXED_UNITS):
-    """Amplitudes of a carrier whose current is fixed + code units, scale at the nominal code."""
-    return [scale * (fixed + trim.NOMINAL_CODE) / (fixed + code) for code in range(16)]
+def carrier_table(scale, fixed=None):
+    """Amplitudes of a carrier, scale at the nominal code, that grow with its units of current:
+    the trim's own law, or fixed + code units for a carrier off its design."""
+    units = trim.carrier_units if fixed is None else (lambda code: fixed + code)
+    return [scale * units(code) / units(trim.NOMINAL_CODE) for code in range(16)]
 
 
 def closest(table, target):
@@ -245,8 +247,24 @@ def test_search_of_a_carrier_off_its_design(fixed, scale):
 
 
 def test_search_ends_at_the_range():
-    assert search(carrier_table(0.5), 1.0, most=3) == 0
-    assert search(carrier_table(1.6), 1.0, most=3) == 15
+    assert search(carrier_table(0.5), 1.0, most=3) == 15
+    assert search(carrier_table(1.6), 1.0, most=3) == 0
+
+
+@pytest.mark.parametrize("scale, direction", [(0.9, 1), (1.1, -1)])
+def test_search_first_step_goes_the_right_way(scale, direction):
+    # a small triangle needs more current, so a higher code; a large one a lower code
+    table = carrier_table(scale)
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return table[code]
+
+    assert trim.closest_code(measure, 1.0) == closest(table, 1.0)
+    assert calls[0] == trim.NOMINAL_CODE
+    assert calls[1] == closest(table, 1.0)
+    assert (calls[1] - trim.NOMINAL_CODE) * direction > 0
 
 
 def test_search_with_negative_value_fails():
@@ -321,3 +339,83 @@ def test_targets_follow_the_rail():
     assert trim.target_amplitude(5.5, 1) == pytest.approx(5.5 / 44)
     assert trim.carrier_period(0) == pytest.approx(2.5e-6)
     assert trim.carrier_period(1) == pytest.approx(1.25e-6)
+
+
+# the search procedure
+
+class StandInBench:
+    """Records every simulation's conditions and code. The amplitude follows the carrier's law and
+    moves with temperature and core supply, so a search at the wrong conditions picks another code."""
+
+    def __init__(self, process):
+        self.process = process
+        self.calls = []
+
+    def law(self, conditions, code):
+        drift = (1 - 0.004 * (conditions["temp"] - 27.0)) * (1 + 0.2 * (conditions["vdd"] - 1.8))
+        nominal = trim.target_amplitude(conditions["vpwr"], 0) / trim.carrier_units(trim.NOMINAL_CODE)
+        return self.process * drift * nominal * trim.carrier_units(code)
+
+    def triangle(self, conditions, code, name):
+        self.calls.append((conditions["temp"], conditions["vdd"], conditions["vpwr"], code))
+        amplitude = self.law(conditions, code)
+        return {"amplitude": amplitude, "peak": 1.3 * amplitude, "step": 0.04 * amplitude}
+
+    def amplitude(self, conditions, code, name):
+        return self.triangle(conditions, code, name)["amplitude"]
+
+    @property
+    def runs(self):
+        return len(set(self.calls))
+
+
+SEARCH = (27.0, 1.8, 3.6)
+
+
+@pytest.mark.parametrize("process, corner", [
+    (0.9, {"temp": -20.0, "vdd": 1.62, "vpwr": 3.0}),
+    (1.1, {"temp": 85.0, "vdd": 1.98, "vpwr": 5.5}),
+])
+def test_trim_searched_at_nominal_and_judged_at_the_corner(process, corner):
+    bench = StandInBench(process)
+    figures = trim.trim_figures(bench, corner, 0)
+    code = figures["trim_code"]
+    conditions = (corner["temp"], corner["vdd"], corner["vpwr"])
+
+    # every search run at 27 C and nominal supplies, then the code and the nominal code at the corner
+    *search, trimmed, untrimmed = bench.calls
+    assert all(call[:3] == SEARCH for call in search)
+    assert trimmed == conditions + (code,)
+    assert untrimmed == conditions + (trim.NOMINAL_CODE,)
+    table = [bench.law(dict(zip(("temp", "vdd", "vpwr"), SEARCH)), c) for c in range(16)]
+    assert code == closest(table, trim.target_amplitude(3.6, 0))
+    # at the corner's own conditions the search would pick another code
+    own = [bench.law(corner, c) for c in range(16)]
+    assert closest(own, trim.target_amplitude(corner["vpwr"], 0)) != code
+
+    target = trim.target_amplitude(corner["vpwr"], 0)
+    assert figures["tri_err_pct"] == pytest.approx((bench.law(corner, code) / target - 1) * 100)
+    assert figures["tri_untrimmed_pct"] == pytest.approx(
+        (bench.law(corner, trim.NOMINAL_CODE) / target - 1) * 100)
+    assert figures["tri_untrimmed_pct"] != pytest.approx(figures["tri_err_pct"])
+    assert figures["v2_step_pct"] == pytest.approx(4.0)
+    assert figures["tri_peak_mv"] == pytest.approx(1.3 * figures["tri_amplitude_mv"])
+    assert figures["trim_runs"] == len(set(bench.calls))
+
+
+def test_trim_at_800_khz_takes_its_own_target():
+    bench = StandInBench(1.0)
+    corner = {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}
+    figures = trim.trim_figures(bench, corner, 1)
+    # the stand-in's amplitude is sized for 400 kHz, twice the 800 kHz target
+    assert figures["tri_untrimmed_pct"] == pytest.approx(100.0)
+    assert figures["trim_code"] == 0
+
+
+def test_trim_stops_on_a_failed_run():
+    class Broken(StandInBench):
+        def triangle(self, conditions, code, name):
+            raise trim.BenchError("ngspice failed")
+
+    with pytest.raises(trim.BenchError):
+        trim.trim_figures(Broken(1.0), {"temp": 27.0, "vdd": 1.8, "vpwr": 3.6}, 0)

@@ -9,11 +9,13 @@ ${extra_includes}
 vdd vdd 0 {vdd}
 vpwr vpwr 0 {vpwr}
 ibias vdd ibias 2u
-xbias ibias vdd 0 vpwr vcm v1ref vdd vdd ib_ota2 ib_cmp ib_car bias
+xbias ibias vdd 0 vpwr vcm v1ref vdd ib_ota1 ib_ota2 ib_cmp ib_car bias
 
-* v1 held at vcm, so the first integrator adds no error
-ev1 v1_source 0 vcm 0 1
-rv1 v1_source v1 1k
+* the first integrator stays in preset with its hold input at vcm, so v1 sits at the zero-input
+* level through the cell's own switches, and out at its mean
+xint1 vg1 v1 out v1ref vcm preset1 vdd 0 ib_ota1 integrator1
+vpreset1 preset1 0 {vdd}
+vout out 0 {vpwr/2}
 xint2 vg2 v2 v1 vcm range preset vdd 0 ib_ota2 integrator2
 vrange range 0 {vdd*fsel}
 vpreset preset 0 pwl(0 {vdd} ${release} {vdd} ${release_end} 0)
