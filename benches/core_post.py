@@ -4,23 +4,32 @@ import os
 import re
 import sys
 
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
 
 DRIVE_EDGE = 1.0
-# a pulse may be lost or added at either end of a direction's span, never more
-EDGE_SLACK = 2
 
 
-def edges(time, drive_p, drive_n, start, stop, cycles):
-    """Dead times of the rising and the falling edges that start in [start, stop)."""
-    rising = wf.dead_times(time, drive_n, drive_p, DRIVE_EDGE, start, stop)
-    falling = wf.dead_times(time, drive_p, drive_n, DRIVE_EDGE, start, stop)
-    for name, found in (("rising", rising), ("falling", falling)):
-        if abs(len(found) - cycles) > EDGE_SLACK:
-            raise wf.MeasureError(f"{len(found)} {name} edges in {cycles} carrier cycles")
-    return rising, falling
+def edges(time, drive_p, drive_n, start, stop, period):
+    """Dead times of the rising and the falling edges in [start, stop), a whole number of carrier cycles.
+
+    Every cycle must hold exactly one edge of each kind, except the first and
+    the last of the span, where the comparator's duty changes.
+    """
+    cycles = int(round((stop - start) / period))
+    if cycles < 3 or abs((stop - start) / period - cycles) > 1e-6:
+        raise wf.MeasureError(f"a span of {(stop - start) / period:.6g} carrier cycles")
+    result = []
+    for name, drive_off, drive_on in (("rising", drive_n, drive_p), ("falling", drive_p, drive_n)):
+        starts = wf.crossings(time, drive_off, DRIVE_EDGE, -1)
+        counts = np.histogram(starts, bins=start + period * np.arange(cycles + 1))[0]
+        wrong = [index for index in range(1, cycles - 1) if counts[index] != 1]
+        if wrong:
+            raise wf.MeasureError(f"{name} edges per cycle {counts.tolist()} in the span from {start:.6g} s")
+        result.append(wf.dead_times(time, drive_off, drive_on, DRIVE_EDGE, start, stop))
+    return tuple(result)
 
 
 def cpu_seconds(log_path):
@@ -49,8 +58,7 @@ def core(folder):
     rise, fall, loads = [], [], []
     # the last edge of the run may not complete before it ends
     for start, stop in ((ten, t1), (t1, t2), (t2, t3), (t3, tend - tc)):
-        count = int(round((stop - start) / tc))
-        rising, falling = edges(time, drive_p, drive_n, start, stop, count)
+        rising, falling = edges(time, drive_p, drive_n, start, stop, tc)
         rise += list(rising * 1e9)
         fall += list(falling * 1e9)
         loads.append(wf.window_mean(time, current, stop - 3 * tc, stop) * 1e3)

@@ -16,15 +16,15 @@ SPANS = [TEN + k * CYCLES * TC for k in range(5)]
 SPAN_LINE = "spans " + " ".join(f"{value:.6g}" for value in SPANS) + f" {TC} {CYCLES}"
 
 
-def drives(time, dead_rise, dead_fall, skip=()):
-    """Gate drives of a half-bridge whose output rises 0.3 period into each cycle, 10% duty then 90%."""
+def drives(time, dead_rise, dead_fall, skip=(), extra=()):
+    """Gate drives of a half-bridge whose output rises 0.3 period into each cycle, 10% duty then 90%;
+    extra holds the cycles that get a second pulse of 5% late in the cycle."""
     high = np.zeros_like(time)
     low = np.full_like(time, 3.0)
-    for k in range(4 * CYCLES):
-        if k in skip:
-            continue
-        duty = 0.1 if k < 2 * CYCLES else 0.9
-        start = TEN + 0.3 * TC + k * TC
+    pulses = [(k, 0.3, 0.1 if k < 2 * CYCLES else 0.9) for k in range(4 * CYCLES) if k not in skip]
+    pulses += [(k, 0.85, 0.05) for k in extra]
+    for k, offset, duty in pulses:
+        start = TEN + offset * TC + k * TC
         stop = start + duty * TC
         rise, fall = dead_rise[k >= 2 * CYCLES], dead_fall[k >= 2 * CYCLES]
         low[(time >= start - rise) & (time < stop + fall)] = 0.0
@@ -33,9 +33,9 @@ def drives(time, dead_rise, dead_fall, skip=()):
 
 
 def write_folder(folder, log_lines=None, dead_rise=(40e-9, 55e-9), dead_fall=(70e-9, 35e-9),
-                 currents=(-30e-3, 30e-3, -30e-3, 30e-3), skip=()):
+                 currents=(-30e-3, 30e-3, -30e-3, 30e-3), skip=(), extra=()):
     time = np.arange(0.0, SPANS[-1], 0.5e-9)
-    high, low = drives(time, dead_rise, dead_fall, skip)
+    high, low = drives(time, dead_rise, dead_fall, skip, extra)
     load = np.select([time < SPANS[1], time < SPANS[2], time < SPANS[3]], list(currents[:3]), currents[3])
     rows = np.column_stack([time, np.full_like(time, 3.6), 3.6 - high, low, np.zeros_like(time), load])
     write_binary_raw(folder / "wave.raw", ["time", "v(pvdd_pin)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(pgnd_pin)", "i(lfilt)"], rows)
@@ -67,6 +67,39 @@ def test_missing_pulses_fail(tmp_path):
     write_folder(tmp_path, skip=(23, 24, 25, 26))
     with pytest.raises(wf.MeasureError):
         core_post.core(str(tmp_path))
+
+
+@pytest.mark.parametrize("skip", [(5,), (14,), (25,), (34,)])
+def test_one_missing_pulse_fails(tmp_path, skip):
+    write_folder(tmp_path, skip=skip)
+    with pytest.raises(wf.MeasureError):
+        core_post.core(str(tmp_path))
+
+
+@pytest.mark.parametrize("extra", [(2,), (16,)])
+def test_one_extra_pulse_fails(tmp_path, extra):
+    write_folder(tmp_path, extra=extra)
+    with pytest.raises(wf.MeasureError):
+        core_post.core(str(tmp_path))
+
+
+def test_end_cycles_of_a_span_are_excepted(tmp_path):
+    # the comparator's duty changes within the last cycle of a span, which may then hold two pulses
+    write_folder(tmp_path)
+    every = core_post.core(str(tmp_path))["edges"][0]
+    write_folder(tmp_path, extra=(9,))
+    assert core_post.core(str(tmp_path))["edges"] == [every + 2]
+    write_folder(tmp_path, skip=(0,))
+    assert core_post.core(str(tmp_path))["edges"] == [every - 2]
+
+
+def test_span_of_too_few_cycles_fails():
+    time = np.arange(0.0, 1e-5, 1e-9)
+    flat = np.zeros_like(time)
+    with pytest.raises(wf.MeasureError):
+        core_post.edges(time, flat, flat, 0.0, 2 * TC, TC)
+    with pytest.raises(wf.MeasureError):
+        core_post.edges(time, flat, flat, 0.0, 3.5 * TC, TC)
 
 
 def test_one_way_load_current_fails(tmp_path):
