@@ -39,7 +39,7 @@ vinn inn_src 0 pwl(0 0.9 {tp3} 0.9 {tp3+tramp} {0.9-load} {r3} {0.9-load} {r3+td
 
 * DC block: 0.4 vpwr from the output mean at the loaded points and moved with their ramps, at the
 * output mean at p1 and p2
-vdcb dcb 0 pwl(0 {0.5*vpwr}
+vdcb dcbset 0 pwl(0 {0.5*vpwr}
 + {tp3} {0.5*vpwr} {tp3+tramp} {-0.8*vpwr} {tp3+tboost} {-0.8*vpwr} {tp3+tboost+tramp} {0.4*vpwr}
 + {r3} {0.4*vpwr} {r3+tduty} {(0.4+0.16*fsel)*vpwr}
 + {tp2+tramp} {2.1*vpwr} {tp2+tboost} {2.1*vpwr} {tp2+tboost+tramp} {0.9*vpwr}
@@ -47,6 +47,14 @@ vdcb dcb 0 pwl(0 {0.5*vpwr}
 + {r4} {0.6*vpwr} {r4+tduty} {(0.6-0.16*fsel)*vpwr}
 + {tp1+tramp} {-1.1*vpwr} {tp1+tboost} {-1.1*vpwr} {tp1+tboost+tramp} {0.1*vpwr}
 + 1 {0.1*vpwr})
+
+* the DC block's return is taken down by the block's own voltage, followed over 5 us, so that the
+* charge that the loaded points put on the 47 uF (about 30 mV) drives no current at p1 and p2; a
+* gain just below 1 keeps the operating point defined
+ecap capv 0 rcvl dcb 0.99
+rcap capv capf 5k
+ccap capf 0 1n
+edcb dcb dcbset capf 0 -1
 
 * damper return: moved with the output mean, so that no damper current flows when a window starts
 vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {(0.3+0.16*fsel)*vpwr}
@@ -65,7 +73,8 @@ vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {
 .options method=trap reltol=5e-4 klu chgtol=1e-13
 
 .save out_pin phase xdut.v1 xdut.v2 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
-+ inp_pin inn_pin i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep)
++ inp_pin inn_pin i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep) i(lfilt) i(lrcv)
++ @m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 * a mismatch sample judges only the gain, which gear at reltol 1e-2 holds within 0.006 points

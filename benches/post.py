@@ -9,16 +9,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
 
 DRIVE_EDGE = 1.0
-DRIVE_BOTH = 0.5
 IBIAS = 2e-6
 RECEIVER_OHM = 32.0
-SETTLE_BAND = 0.01
+SETTLE_FRACTION = 0.01
 SETTLE_HOLD = 10
 SETTLE_RUN = 30
 FINAL_RUN = 6
 POP_AVERAGE = 4
 OFF_GRACE = 200e-9
 REPLICA_R1_VOLTS = 1.0
+CHANNEL_HIGH = "i(@m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])"
+CHANNEL_LOW = "i(@m.xdut.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])"
 
 
 def carrier_edges(signals, direction=1):
@@ -53,6 +54,22 @@ def replica_r1c1(signals):
     return r1 * c1
 
 
+def channel_currents(signals):
+    """MP's channel current into OUT and MN's channel current out of OUT, each zero while reversed.
+
+    The kit's model reports a channel current as its size in whichever
+    direction the drain-source voltage drives it, so the direction is taken
+    from OUT against PVDD and PGND. Pin currents would add each edge's
+    junction and gate displacement currents.
+    """
+    out = wf.signal(signals, "out_pin")
+    high = wf.signal(signals, CHANNEL_HIGH)
+    low = wf.signal(signals, CHANNEL_LOW)
+    sourcing = np.where(wf.signal(signals, "pvdd_pin") > out, np.abs(high), 0.0)
+    sinking = np.where(out > wf.signal(signals, "pgnd_pin"), np.abs(low), 0.0)
+    return sourcing, sinking
+
+
 def output_mean(time, out, v1, span, periods, r1c1):
     """R1 C1-corrected output mean over a window, V1 taken over a quarter period at each end."""
     start, stop = span
@@ -79,6 +96,7 @@ def loop(folder, vpwr, fsel):
     drive_low = wf.signal(signals, "xdut.xpower.gate_n") - wf.signal(signals, "pgnd_pin")
     current_high = wf.signal(signals, "i(vi_pvdd)")
     current_low = wf.signal(signals, "i(vi_pgnd)")
+    sourcing, sinking = channel_currents(signals)
     difference = wf.signal(signals, "inp_pin") - wf.signal(signals, "inn_pin")
 
     edges = carrier_edges(signals)
@@ -97,6 +115,18 @@ def loop(folder, vpwr, fsel):
     figures["duty_high_pct"] = [out_high / vpwr * 100.0]
     figures["pulses"] = [int(np.count_nonzero(period_pulses(time, out, vpwr, edges, *windows[name]) == 1))
                          for name in ("p1", "p2")]
+    figures["loaded_pulse_errors"] = [int(np.count_nonzero(period_pulses(time, out, vpwr, edges, *windows[name]) != 1))
+                                      for name in ("p3", "p4")]
+
+    # receiver current left at the DC points, against the filter inductor's ripple
+    receiver = wf.signal(signals, "i(lrcv)")
+    inductor = wf.signal(signals, "i(lfilt)")
+    for name in ("p1", "p2"):
+        mean = wf.window_mean(time, receiver, *spans[name])
+        ripple = ripple_peak(time, inductor, window_edges(edges, *windows[name]))
+        figures.setdefault("rcv_ma", []).append(mean * 1e3)
+        figures.setdefault("ripple_ma", []).append(ripple * 1e3)
+        figures.setdefault("rcv_ripple_pct", []).append(abs(mean) / ripple * 100.0)
 
     # edges at every point, with and without load current
     rises = np.concatenate([wf.dead_times(time, drive_low, drive_high, DRIVE_EDGE, *spans[name])
@@ -105,8 +135,7 @@ def loop(folder, vpwr, fsel):
                             for name in ("p1", "p2", "p3", "p4")])
     figures["dt_rise_ns"] = [rises.min() * 1e9, rises.max() * 1e9]
     figures["dt_fall_ns"] = [falls.min() * 1e9, falls.max() * 1e9]
-    figures["ithrough_ma"] = [max(wf.through_current(time, current_high, current_low, drive_high, drive_low,
-                                                     DRIVE_BOTH, *spans[name])
+    figures["ithrough_ma"] = [max(wf.through_current(time, sourcing, sinking, *spans[name])
                                   for name in ("p1", "p2", "p3", "p4")) * 1e3]
     figures["load_ma"] = [wf.window_mean(time, current_high - current_low, *spans[name]) * 1e3
                           for name in ("p3", "p4")]
@@ -129,6 +158,19 @@ def loop(folder, vpwr, fsel):
     figures["r1c1_us"] = [r1c1 * 1e6]
     figures["cpu_s_per_cycle"] = [cpu_per_cycle(folder, time, fsel)]
     return figures
+
+
+def ripple_peak(time, value, edges):
+    """Half the peak-to-peak of value in each period between edges, averaged over the periods."""
+    swings = []
+    for t0, t1 in zip(edges[:-1], edges[1:]):
+        first, last = np.searchsorted(time, [t0, t1])
+        if last - first < 8:
+            raise wf.MeasureError(f"the period at {t0:.9g} s holds too few samples for its ripple")
+        swings.append(np.ptp(value[first:last]) / 2.0)
+    if not swings or not np.all(np.isfinite(swings)) or min(swings) <= 0.0:
+        raise wf.MeasureError("no ripple to compare with")
+    return float(np.mean(swings))
 
 
 def window_edges(edges, start, periods):
@@ -244,7 +286,7 @@ def startup(folder, vpwr, fsel):
             raise wf.MeasureError(f"fewer than {SETTLE_RUN + FINAL_RUN} carrier cycles after enable at {instant:.6g} s")
         duties = wf.corrected_duties(time, out, v1, vpwr, r1c1, later)
         try:
-            final = wf.steady_value(duties[SETTLE_RUN:], SETTLE_BAND / 2)
+            final = wf.steady_value(duties[SETTLE_RUN:], SETTLE_FRACTION / 2)
         except wf.NotSettled:
             # no steady state after the cycles watched: one more than those, which fails the row
             figures["settle_cycles"].append(SETTLE_RUN + 1)
@@ -253,7 +295,7 @@ def startup(folder, vpwr, fsel):
         running = np.convolve(means, np.ones(POP_AVERAGE) / POP_AVERAGE, mode="valid")
         steps.append(float(np.max(np.abs(running - final * vpwr))))
         try:
-            figures["settle_cycles"].append(wf.settle_cycles(duties[:SETTLE_RUN], final, SETTLE_BAND, SETTLE_HOLD))
+            figures["settle_cycles"].append(wf.settle_cycles(duties[:SETTLE_RUN], final, SETTLE_FRACTION, SETTLE_HOLD))
         except wf.NotSettled:
             figures["settle_cycles"].append(SETTLE_RUN + 1)
     if not steps:
@@ -272,9 +314,7 @@ def startup(folder, vpwr, fsel):
 
     figures["off_drive_v"] = [off_drive(time, drive_high, drive_low, start, stop) for start, stop in disabled.values()]
 
-    figures["ithrough_ma"] = [wf.through_current(time, wf.signal(signals, "i(vi_pvdd)"),
-                                                 wf.signal(signals, "i(vi_pgnd)"), drive_high, drive_low,
-                                                 DRIVE_BOTH, time[0], time[-1]) * 1e3]
+    figures["ithrough_ma"] = [wf.through_current(time, *channel_currents(signals), time[0], time[-1]) * 1e3]
     return figures
 
 

@@ -44,7 +44,8 @@ vinn inn_src 0 pwl(0 0.9 {tfull} 0.9 {tfull+1u} {0.9-0.05*vpwr} {tback} {0.9-0.0
 .options method=trap reltol=1e-3 klu chgtol=1e-13
 
 .save out_pin phase filt rcvl xdut.v1 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
-+ i(vi_pvdd) i(vi_pgnd) i(vr1rep) c1rep i(vc1rep)
++ i(vr1rep) c1rep i(vc1rep)
++ @m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set num_threads=1

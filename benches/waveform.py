@@ -207,15 +207,19 @@ def dead_times(time, drive_off, drive_on, level, start, stop):
     return np.array(result)
 
 
-def through_current(time, current_high, current_low, drive_high, drive_low, level, start, stop):
-    """Peak of the smaller device current while both drives exceed level (0 if they never do)."""
+def through_current(time, sourcing, sinking, start, stop):
+    """Peak of the smaller of two channel currents over [start, stop], each taken as zero while negative.
+
+    sourcing is the high side's current into OUT and sinking the low side's current out of it, so
+    their smaller one is current that passes through both devices at once.
+    """
     inside = (time >= start) & (time <= stop)
-    both = inside & (drive_high > level) & (drive_low > level)
     if not np.any(inside):
         raise MeasureError("the window holds no sample")
-    if not np.any(both):
-        return 0.0
-    return float(np.max(np.minimum(current_high[both], current_low[both])))
+    both = np.minimum(np.maximum(sourcing[inside], 0.0), np.maximum(sinking[inside], 0.0))
+    if np.any(~np.isfinite(both)):
+        raise MeasureError("a channel current is not a number")
+    return float(np.max(both))
 
 
 RAMP_RESIDUAL = 0.15
@@ -253,35 +257,38 @@ def ramp_amplitude(time, value, turns, start, stop, middle=0.5):
     return float(np.mean(swings)) / 2.0
 
 
-def settle_cycles(duties, final, band, hold, average=4):
-    """Cycles from the first one until the running mean duty stays within band of final.
+def settle_cycles(duties, final, fraction, hold, average=4):
+    """Cycles from the first one until the running mean duty stays within fraction of final.
 
     duties holds one duty a carrier cycle; final comes from a steady state
     after these cycles. Settled means `hold` consecutive running means of
-    `average` cycles all lie within band (absolute, in duty) of final.
+    `average` cycles all lie within fraction x final of final.
     """
     duties = np.asarray(duties, dtype=float)
     if len(duties) < average + hold - 1:
         raise MeasureError("too few cycles to judge settling")
     if np.any(~np.isfinite(duties)) or not np.isfinite(final):
         raise MeasureError("a duty is not a number")
+    if final <= 0.0:
+        raise MeasureError("the final duty is not positive")
     running = np.convolve(duties, np.ones(average) / average, mode="valid")
-    inside = np.abs(running - final) <= band
+    inside = np.abs(running - final) <= fraction * final
     for index in range(len(running) - hold + 1):
         if np.all(inside[index:index + hold]):
             return index + average
     raise NotSettled("the duty never settles")
 
 
-def steady_value(values, band):
-    """Mean of values, which must be steady: the means of both halves agree within band."""
+def steady_value(values, fraction):
+    """Mean of values, which must be steady: the means of both halves agree within fraction of it."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or np.any(~np.isfinite(values)):
         raise MeasureError("too few cycles, or a value that is not a number, for a steady state")
     half = len(values) // 2
-    if abs(np.mean(values[half:]) - np.mean(values[:half])) > band:
+    mean = float(np.mean(values))
+    if abs(np.mean(values[half:]) - np.mean(values[:half])) > fraction * abs(mean):
         raise NotSettled("the state after the settling window still drifts")
-    return float(np.mean(values))
+    return mean
 
 
 def duties(time, out, level, edges):

@@ -84,33 +84,72 @@ def test_replica_matches_the_first_integrator():
 
 # bench loop
 
-def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=None, dead_rise=40e-9, dead_fall=70e-9):
-    """Zero input, 90% and 10% loaded, then 100 periods at 10% and 100 at high_duty.
+P3 = range(12, 16)
+P4 = range(22, 26)
+P1 = range(31, 131)
+P2 = range(133, 233)
+DEAD_RISE = 45e-9
+DEAD_FALL = 50e-9
+GRACE = 0.1
+
+
+def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=(), dead=None, overlap=None,
+              receiver=(0.0, 0.0)):
+    """Zero input, 90% with 45 mA out of OUT, 10% with 45 mA into it, then 100 periods at 10% and
+    100 at high_duty.
 
     V1 rises by drift over the last window, and OUT's mean is lowered by the
     R1 C1 correction of that drift, so only the replica's time constant gives
-    the window's true mean back.
+    the window's true mean back. dead maps a period to its (rising, falling)
+    dead times. overlap maps a period to (device, current): that device
+    conducts the current at 0.4 V of drive for 20 ns in the middle of the
+    phase where the other one is on, MN while OUT is high and MP while it is
+    low. receiver holds the receiver's mean current at p1 and p2.
     """
     plan = [0.5] * 10 + [0.9] * 10 + [0.1] * 10 + [0.1] * 102 + [high_duty] * 102
     count = len(plan)
+    dead = dead or {}
+    overlap = overlap or {}
     time = np.arange(0, count * PERIOD + STEP / 2, STEP)
-    high = pwm(time, plan)
+    load = np.where((time >= 10 * PERIOD) & (time < 20 * PERIOD), 0.045,
+                    np.where((time >= 20 * PERIOD) & (time < 30 * PERIOD), -0.045, 0.0))
+
+    # output pulses and gate drives, edge by edge
+    high = np.zeros_like(time)
+    off_low = np.zeros_like(time)
+    weak_high = np.zeros_like(time)
+    weak_low = np.zeros_like(time)
+    extra = np.zeros_like(time)
+    pulses = [(index, (index + 0.5) * PERIOD, duty * PERIOD) for index, duty in enumerate(plan) if index not in missing]
     if double is not None:
         # a second, short pulse early in the period
-        high = np.maximum(high, pulse(time, (double + 0.1) * PERIOD, 0.05 * PERIOD))
-    if missing is not None:
-        high = np.where((time >= missing * PERIOD) & (time < (missing + 1) * PERIOD), 0.0, high)
+        pulses.append((double, (double + 0.1) * PERIOD, 0.05 * PERIOD))
+    for index, centre, width in pulses:
+        rise, fall = dead.get(index, (DEAD_RISE, DEAD_FALL))
+        high = np.maximum(high, pulse(time, centre, width))
+        off_low = np.maximum(off_low, pulse(time, centre + (fall - rise) / 2, width + rise + fall))
+        if index in overlap:
+            device, current = overlap[index]
+            middle = centre if device == "low" else centre + PERIOD / 2
+            bump = pulse(time, middle, 20e-9) * current
+            if device == "low":
+                weak_low = np.maximum(weak_low, bump)
+            else:
+                weak_high = np.maximum(weak_high, bump)
+            extra = extra + bump
+
+    # OUT sits 0.1 V beyond a rail while a device carries 45 mA backwards
     start_p2 = 133 * PERIOD
     stop_p2 = start_p2 + 100 * PERIOD
     v1 = 0.9 + drift * np.clip((time - start_p2) / (stop_p2 - start_p2), 0, 1)
     correction = R1 * C1 * drift / (stop_p2 - start_p2)
-    out = VPWR * high - np.where((time >= start_p2) & (time <= stop_p2), correction, 0.0)
+    out = VPWR * high - 0.1 * load / 0.045 - np.where((time >= start_p2) & (time <= stop_p2), correction, 0.0)
+    drive_high = np.maximum(VPWR * high, 0.4 * (weak_high > 0))
+    drive_low = np.maximum(VPWR * (1 - off_low), 0.4 * (weak_low > 0))
 
-    # drives: the low side turns off dead_rise before each rise, turns on dead_fall after each fall
-    shifted_early = np.interp(time + dead_rise, time, high, right=high[-1])
-    shifted_late = np.interp(time - dead_fall, time, high, left=high[0])
-    drive_low = VPWR * np.minimum(1 - shifted_early, 1 - shifted_late)
-    drive_high = VPWR * high
+    # channel currents as the kit's model reports them: a size, whichever way the current flows
+    channel_high = np.where(high > 0.5, np.abs(load), 1e-12) + extra
+    channel_low = np.where(high > 0.5, 1e-9, np.abs(load)) + extra
 
     # V2 turns at the carrier edges with a step outward, V1 at the output edges
     v2 = 0.9 + 0.164 * (1 - 4 * np.abs(((time + PERIOD / 2) % PERIOD) / PERIOD - 0.5))
@@ -118,8 +157,9 @@ def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=None, dead
     since = time % (PERIOD / 2)
     v2 = v2 + 0.095 * np.clip(1 - since / 100e-9, 0, 1) * np.where((time % PERIOD) < PERIOD / 2, 1, -1)
 
-    load = np.where((time >= 10 * PERIOD) & (time < 20 * PERIOD), 0.045,
-                    np.where((time >= 20 * PERIOD) & (time < 30 * PERIOD), -0.045, 0.0))
+    # the inductor's ripple is 2 mA each way about the load and the receiver's current
+    receiver_current = np.where(time < 132 * PERIOD, receiver[0], receiver[1]) * (time >= 30 * PERIOD)
+    ripple = 0.002 * (1 - 4 * np.abs((time % PERIOD) / PERIOD - 0.5))
     difference = np.where(time < 10 * PERIOD, 0.0,
                           np.where(time < 20 * PERIOD, 0.1 * VPWR,
                                    np.where(time < 132 * PERIOD, -0.1 * VPWR, 0.1 * VPWR)))
@@ -129,8 +169,15 @@ def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=None, dead
         "pvdd_pin": np.full_like(time, VPWR), "pgnd_pin": np.zeros_like(time),
         "inp_pin": 0.9 + difference / 2, "inn_pin": 0.9 - difference / 2,
         "i(vi_pvdd)": np.where(high > 0.5, load, 0.0), "i(vi_pgnd)": np.where(high > 0.5, 0.0, -load),
+        post.CHANNEL_HIGH: channel_high, post.CHANNEL_LOW: channel_low,
+        "i(lrcv)": receiver_current, "i(lfilt)": load + receiver_current + ripple,
         **replicas(time),
     }
+    # the rails sit 20 mV outside OUT's levels at the DC points, as the devices' drops put them
+    signals["pvdd_pin"] = signals["pvdd_pin"] + 0.02
+    signals["pgnd_pin"] = signals["pgnd_pin"] - 0.02
+    signals["xdut.xpower.gate_p"] = signals["xdut.xpower.gate_p"] + 0.02
+    signals["xdut.xpower.gate_n"] = signals["xdut.xpower.gate_n"] - 0.02
     log = (f"window p0 {2 * PERIOD} 4\nwindow p3 {12 * PERIOD} 4\nwindow p4 {22 * PERIOD} 4\n"
            f"window p1 {31 * PERIOD} 100\nwindow p2 {start_p2} 100\n"
            "Total analysis time (seconds) = 1170\n")
@@ -139,16 +186,20 @@ def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=None, dead
 
 
 def test_loop_known_answers(tmp_path):
-    time = loop_case(tmp_path)
+    time = loop_case(tmp_path, receiver=(0.1e-3, -0.3e-3))
     figures = post.loop(str(tmp_path), VPWR, 0)
     # (0.92 - 0.10) over 0.2, over 4, minus 1
     assert figures["gain_err_pct"][0] == pytest.approx(2.5, abs=0.02)
     assert figures["duty_high_pct"][0] == pytest.approx(92.0, abs=0.02)
     assert figures["pulses"] == [100, 100]
-    assert figures["dt_rise_ns"] == pytest.approx([40.0, 40.0], abs=RAMP * 1e9)
-    assert figures["dt_fall_ns"] == pytest.approx([70.0, 70.0], abs=RAMP * 1e9)
-    assert figures["ithrough_ma"] == [0.0]
+    assert figures["loaded_pulse_errors"] == [0, 0]
+    assert figures["dt_rise_ns"] == pytest.approx([45.0, 45.0], abs=RAMP * 1e9)
+    assert figures["dt_fall_ns"] == pytest.approx([50.0, 50.0], abs=RAMP * 1e9)
+    assert figures["ithrough_ma"] == pytest.approx([0.0], abs=1e-5)
     assert figures["load_ma"] == pytest.approx([45.0, -45.0], rel=0.02)
+    assert figures["rcv_ma"] == pytest.approx([0.1, -0.3], abs=1e-4)
+    assert figures["ripple_ma"] == pytest.approx([2.0, 2.0], rel=0.01)
+    assert figures["rcv_ripple_pct"] == pytest.approx([5.0, 15.0], rel=0.01)
     # the triangles: 164 mV against 28 mV, the 95 mV step at each carrier edge not counted
     assert figures["tri_ratio"][0] == pytest.approx(0.164 / 0.028, rel=0.01)
     assert figures["r1c1_us"][0] == pytest.approx(27.08, abs=0.01)
@@ -167,10 +218,75 @@ def test_loop_gain_needs_this_corners_r1c1(tmp_path, monkeypatch, drift):
 
 
 def test_loop_pulses_per_period(tmp_path):
-    loop_case(tmp_path, double=40, missing=60)
+    loop_case(tmp_path, double=40, missing=(60,))
     assert post.loop(str(tmp_path), VPWR, 0)["pulses"] == [98, 100]
-    loop_case(tmp_path, missing=200)
+    loop_case(tmp_path, missing=(200,))
     assert post.loop(str(tmp_path), VPWR, 0)["pulses"] == [100, 99]
+
+
+@pytest.mark.parametrize("missing, double, errors", [((13,), None, [1, 0]), ((24,), None, [0, 1]),
+                                                     ((), 23, [0, 1]), ((12, 25), None, [1, 1])])
+def test_loop_pulses_of_the_loaded_windows(tmp_path, missing, double, errors):
+    loop_case(tmp_path, missing=missing, double=double)
+    figures = post.loop(str(tmp_path), VPWR, 0)
+    assert figures["loaded_pulse_errors"] == errors
+    assert figures["pulses"] == [100, 100]
+
+
+# the least and the greatest dead time each sit in the middle of a different window, in both orders
+DEAD_ORDERS = [
+    {13: (35e-9, DEAD_FALL), 23: (80e-9, DEAD_FALL), 80: (DEAD_RISE, 32e-9), 180: (DEAD_RISE, 90e-9)},
+    {23: (35e-9, DEAD_FALL), 13: (80e-9, DEAD_FALL), 180: (DEAD_RISE, 32e-9), 80: (DEAD_RISE, 90e-9)},
+    {80: (35e-9, 90e-9), 180: (80e-9, 32e-9)},
+    {180: (35e-9, 90e-9), 80: (80e-9, 32e-9)},
+]
+
+
+@pytest.mark.parametrize("dead", DEAD_ORDERS)
+def test_loop_dead_times_worst_of_every_window(tmp_path, dead):
+    loop_case(tmp_path, dead=dead)
+    figures = post.loop(str(tmp_path), VPWR, 0)
+    assert figures["dt_rise_ns"] == pytest.approx([35.0, 80.0], abs=RAMP * 1e9)
+    assert figures["dt_fall_ns"] == pytest.approx([32.0, 90.0], abs=RAMP * 1e9)
+
+
+@pytest.mark.parametrize("overlap, expected", [
+    # MN at 0.4 V of drive while MP carries 45 mA out of OUT, in one window only
+    ({13: ("low", 0.3e-3)}, 0.3),
+    ({81: ("low", 0.3e-3)}, 0.3),
+    # MP at 0.4 V of drive while MN sinks 45 mA
+    ({24: ("high", 0.4e-3)}, 0.4),
+    ({150: ("high", 0.4e-3)}, 0.4),
+    # unequal overlaps in two windows, in both orders
+    ({14: ("low", 0.2e-3), 80: ("high", 0.6e-3)}, 0.6),
+    ({14: ("low", 0.6e-3), 80: ("high", 0.2e-3)}, 0.6),
+    ({24: ("high", 0.7e-3), 200: ("low", 0.5e-3)}, 0.7),
+    ({24: ("high", 0.5e-3), 200: ("low", 0.7e-3)}, 0.7),
+    # MP conducts while MN carries the load current backwards: both feed the load, nothing passes through
+    ({14: ("high", 0.5e-3)}, 0.0),
+])
+def test_loop_through_current(tmp_path, overlap, expected):
+    loop_case(tmp_path, overlap=overlap)
+    assert post.loop(str(tmp_path), VPWR, 0)["ithrough_ma"] == pytest.approx([expected], abs=0.01)
+
+
+def test_channel_currents_take_their_direction_from_the_rails():
+    out = np.array([3.5, 3.7, 0.1, -0.1, 1.8])
+    signals = {"out_pin": out, "pvdd_pin": np.full(5, 3.6), "pgnd_pin": np.zeros(5),
+               post.CHANNEL_HIGH: np.array([0.61, 0.2, 1e-12, 1e-12, 1e-3]),
+               post.CHANNEL_LOW: np.array([1e-9, 1e-9, 0.2, 0.2, 2e-3])}
+    sourcing, sinking = post.channel_currents(signals)
+    assert sourcing.tolist() == [0.61, 0.0, 1e-12, 1e-12, 1e-3]
+    assert sinking.tolist() == [1e-9, 1e-9, 0.2, 0.0, 2e-3]
+    with pytest.raises(wf.MeasureError):
+        post.channel_currents({key: value for key, value in signals.items() if key != post.CHANNEL_LOW})
+
+
+def test_loop_receiver_current_in_both_orders(tmp_path):
+    loop_case(tmp_path, receiver=(-0.5e-3, 0.05e-3))
+    figures = post.loop(str(tmp_path), VPWR, 0)
+    assert figures["rcv_ma"] == pytest.approx([-0.5, 0.05], abs=1e-4)
+    assert figures["rcv_ripple_pct"] == pytest.approx([25.0, 2.5], rel=0.01)
 
 
 def test_loop_missing_or_garbled(tmp_path):
@@ -182,11 +298,23 @@ def test_loop_missing_or_garbled(tmp_path):
     (tmp_path / "run.log").write_text(log.replace("window p1 ", "window p1 soon "))
     with pytest.raises(wf.MeasureError):
         post.loop(str(tmp_path), VPWR, 0)
+    (tmp_path / "run.log").write_text(log.replace("window p4 ", "window p6 "))
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 0)
     (tmp_path / "run.log").write_text(log)
     # at 800 kHz the duty ramps must be there
     with pytest.raises(wf.MeasureError):
         post.loop(str(tmp_path), VPWR, 1)
     (tmp_path / "wave.raw").write_bytes((tmp_path / "wave.raw").read_bytes()[:5000])
+    with pytest.raises(wf.MeasureError):
+        post.loop(str(tmp_path), VPWR, 0)
+
+
+def test_loop_without_channel_currents_fails(tmp_path):
+    loop_case(tmp_path)
+    signals = wf.read_raw(tmp_path / "wave.raw")
+    del signals[post.CHANNEL_HIGH.lower()]
+    write_case(tmp_path, signals, (tmp_path / "run.log").read_text())
     with pytest.raises(wf.MeasureError):
         post.loop(str(tmp_path), VPWR, 0)
 
@@ -358,7 +486,7 @@ def test_main_fails_on_a_missing_folder(tmp_path, monkeypatch, capsys):
     assert post.main() == 1
 
 
-def startup_case(folder, slow=False):
+def startup_case(folder, through=None):
     """Four enables, each followed by 38 cycles, with disabled spans between them.
 
     The first enable starts at 30% duty for six cycles, the third drifts
@@ -383,11 +511,19 @@ def startup_case(folder, slow=False):
     receiver += np.where((time >= 150 * PERIOD) & (time < 158 * PERIOD), 0.5, 0.0)
     drive_low = np.where((time >= 139 * PERIOD) & (time < 140 * PERIOD), 0.2, 0.0)
     drive_high = np.where((time >= 48 * PERIOD) & (time < 48 * PERIOD + 100e-9), 2.0, 0.0)
+    # a through-current passes both devices at one instant
+    channel_high = np.where(high > 0.5, 0.01, 1e-9)
+    channel_low = np.where(high > 0.5, 1e-9, 0.01)
+    if through is not None:
+        instant, current = through
+        bump = pulse(time, instant, 20e-9) * current
+        channel_high = channel_high + bump
+        channel_low = channel_low + bump
     signals = {"time": time, "out_pin": out, "phase": phase_of(time), "filt": 1.8 + receiver,
                "rcvl": np.full_like(time, 1.8), "xdut.v1": np.full_like(time, 0.9),
                "xdut.xpower.gate_p": VPWR - drive_high, "xdut.xpower.gate_n": drive_low,
                "pvdd_pin": np.full_like(time, VPWR), "pgnd_pin": np.zeros_like(time),
-               "i(vi_pvdd)": np.zeros_like(time), "i(vi_pgnd)": np.zeros_like(time), **replicas(time)}
+               post.CHANNEL_HIGH: channel_high, post.CHANNEL_LOW: channel_low, **replicas(time)}
     log = "".join(f"enable {name} {(start - 0.5) * PERIOD}\n" for name, start in enables.items())
     log += "".join(f"disabled {name} {start * PERIOD} {(stop - 0.5) * PERIOD}\n"
                    for name, (start, stop) in disabled.items())
@@ -405,7 +541,14 @@ def test_startup_known_answers(tmp_path):
     # 30% duty against 50% for the first four cycles, on 3.6 V
     assert figures["enable_step_mv"] == pytest.approx([720.0], abs=2.0)
     assert figures["off_drive_v"] == pytest.approx([0.0, 0.0, 0.0, 0.2])
-    assert figures["ithrough_ma"] == [0.0]
+    assert figures["ithrough_ma"] == pytest.approx([0.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("instant", [5.5 * PERIOD, 139.5 * PERIOD, 170.25 * PERIOD])
+def test_startup_through_current_anywhere(tmp_path, instant):
+    # during the first supply ramp, with MN at 0.2 V of drive at the core-first enable, and while enabled
+    startup_case(tmp_path, through=(instant, 0.35e-3))
+    assert post.startup(str(tmp_path), VPWR, 0)["ithrough_ma"] == pytest.approx([0.35], abs=0.01)
 
 
 def test_startup_missing_or_garbled(tmp_path):

@@ -209,13 +209,32 @@ def test_dead_times_broken_edge_fails():
 
 def test_through_current_counts_overlap_only():
     time = np.arange(0, 1e-6, 1e-9)
-    high = np.where(time < 0.5e-6, 3.6, 0.0)
-    low = np.where(time >= 0.45e-6, 3.6, 0.0)
-    current_high = np.where(time < 0.5e-6, 0.02, 0.0)
-    current_low = np.where((time >= 0.45e-6) & (time < 0.5e-6), 0.003, 0.001)
-    assert wf.through_current(time, current_high, current_low, high, low, 0.5, 0, 1e-6) == pytest.approx(0.003)
-    assert wf.through_current(time, current_low, current_high, low, high, 0.5, 0, 1e-6) == pytest.approx(0.003)
-    assert wf.through_current(time, current_high, current_low, high, low, 0.5, 0.6e-6, 1e-6) == 0.0
+    # MP carries 20 mA until 0.5 us, MN 3 mA from 0.45 us, so 3 mA passes both for 50 ns
+    sourcing = np.where(time < 0.5e-6, 0.02, 0.0)
+    sinking = np.where(time >= 0.45e-6, 0.003, 0.0)
+    assert wf.through_current(time, sourcing, sinking, 0, 1e-6) == pytest.approx(0.003)
+    assert wf.through_current(time, sinking, sourcing, 0, 1e-6) == pytest.approx(0.003)
+    assert wf.through_current(time, sourcing, sinking, 0.6e-6, 1e-6) == 0.0
+    assert wf.through_current(time, sourcing, sinking, 0, 0.4e-6) == 0.0
+
+
+def test_through_current_takes_reversed_current_as_zero():
+    time = np.arange(0, 1e-6, 1e-9)
+    sourcing = np.full_like(time, 0.02)
+    sinking = np.where(time < 0.5e-6, -0.03, 0.001)
+    assert wf.through_current(time, sourcing, sinking, 0, 1e-6) == pytest.approx(0.001)
+    assert wf.through_current(time, sourcing, sinking, 0, 0.45e-6) == 0.0
+    assert wf.through_current(time, -sourcing, sinking, 0, 1e-6) == 0.0
+
+
+def test_through_current_missing_or_garbled():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = np.full_like(time, 0.001)
+    with pytest.raises(wf.MeasureError):
+        wf.through_current(time, current, current, 2e-6, 3e-6)
+    current[500] = np.nan
+    with pytest.raises(wf.MeasureError):
+        wf.through_current(time, current, current, 0, 1e-6)
 
 
 # triangles and settling
@@ -268,9 +287,26 @@ def test_settle_cycles_known_step():
     assert wf.settle_cycles(duties, 0.5, 0.01, 10) == 10
     # a final value 2% away is never reached
     with pytest.raises(wf.NotSettled):
-        wf.settle_cycles(duties, 0.52, 0.01, 10)
+        wf.settle_cycles(duties, 0.51, 0.01, 10)
     ringing = np.concatenate([np.zeros(6), np.tile([0.3, 0.7], 4), np.full(20, 0.5)])
     assert wf.settle_cycles(ringing, 0.5, 0.01, 10) > wf.settle_cycles(duties, 0.5, 0.01, 10)
+
+
+@pytest.mark.parametrize("final", [0.5, 0.1, 0.9])
+def test_settle_band_is_a_fraction_of_the_final_value(final):
+    # 0.7% of the final value off for ten cycles, then 1.5% off for six, then on it; the running
+    # means first stay within 1% from the one that starts at cycle 20, within 2% from cycle 6
+    duties = np.concatenate([np.zeros(6), np.full(10, 1.007 * final), np.full(6, 1.015 * final),
+                             np.full(14, final)])
+    assert wf.settle_cycles(duties, final, 0.01, 10) == 24
+    assert wf.settle_cycles(duties, final, 0.02, 10) == 10
+
+
+def test_settle_band_at_low_duty():
+    # 0.4% of duty off at 10% duty is 4% of the final value
+    with pytest.raises(wf.NotSettled):
+        wf.settle_cycles(np.full(20, 0.104), 0.1, 0.01, 10)
+    assert wf.settle_cycles(np.full(20, 0.1009), 0.1, 0.01, 10) == 4
 
 
 def test_slow_ramp_does_not_settle():
@@ -292,11 +328,17 @@ def test_settle_cycles_garbled():
     with pytest.raises(wf.MeasureError):
         wf.settle_cycles([0.5] * 10, 0.5, 0.01, 10)
     with pytest.raises(wf.MeasureError):
+        wf.settle_cycles([0.5] * 20, 0.0, 0.01, 10)
+    with pytest.raises(wf.MeasureError):
         wf.steady_value([0.5], 0.005)
 
 
 def test_steady_value():
-    assert wf.steady_value([0.50, 0.51, 0.50, 0.51, 0.50, 0.51], 0.005) == pytest.approx(0.505)
+    assert wf.steady_value([0.50, 0.505, 0.50, 0.505, 0.50, 0.505], 0.01) == pytest.approx(0.5025)
+    # halves 0.1% of duty apart: within half a percent of 50%, not of 10%
+    assert wf.steady_value([0.500, 0.500, 0.500, 0.501, 0.501, 0.501], 0.005) == pytest.approx(0.5005)
+    with pytest.raises(wf.NotSettled):
+        wf.steady_value([0.100, 0.100, 0.100, 0.101, 0.101, 0.101], 0.005)
 
 
 def test_duties_per_period():
@@ -392,3 +434,4 @@ def test_report_prints_nothing_when_one_figure_is_not_a_number(capsys):
     with pytest.raises(wf.MeasureError):
         wf.report({"gain_err_pct": [-0.4], "pulses": [float("nan")]})
     assert capsys.readouterr().out == ""
+
