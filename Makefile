@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 
-.PHONY: all logic layout resistance extracted sim test unit signoff resistor-sigma offset-sigma crossings clean
+.PHONY: all logic layout resistance extracted sim test unit signoff resistor-sigma offset-sigma crossings sine-record clean
 
 all: logic
 
@@ -54,6 +54,10 @@ offset-sigma:
 # block benches at the crossings of the ranges, outside CI
 crossings: logic build/extracted/power_stage_merged.spice
 	$(PYTHON) benches/crossings.py
+
+# THD+N at 1 kHz and half scale, tt, both ranges, under three solver settings, outside CI
+sine-record: logic build/extracted/power_stage_merged.spice
+	$(PYTHON) benches/sine_record.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

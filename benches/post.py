@@ -20,6 +20,7 @@ OFF_GRACE = 200e-9
 REPLICA_R1_VOLTS = 1.0
 CHANNEL_HIGH = "i(@m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])"
 CHANNEL_LOW = "i(@m.xdut.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])"
+BAND = (20.0, 20e3)
 
 
 def carrier_edges(signals, direction=1):
@@ -199,12 +200,23 @@ def sine(folder, vpwr, fsel):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
     time = wf.signal(signals, "time")
     difference = wf.signal(signals, "inp_pin") - wf.signal(signals, "inn_pin")
+    out = wf.signal(signals, "out_pin")
+    log = os.path.join(folder, "run.log")
     start, stop = signal_span(folder)
-    frequency = 1.0 / (stop - start)
-    out = wf.fundamental(time, wf.signal(signals, "out_pin"), frequency, start, stop)
+    tone = wf.read_marks(log, "tone", 1)
+    if "signal" not in tone:
+        raise wf.MeasureError("the deck echoed no tone signal")
+    frequency = tone["signal"][0]
+    amplitude = wf.fundamental(time, out, frequency, start, stop)
     signal_in = wf.fundamental(time, difference, frequency, start, stop)
-    return {"gain_err_pct": [(out / (4.0 * signal_in) - 1.0) * 100.0],
-            "cpu_s_per_cycle": [cpu_per_cycle(folder, time, fsel)]}
+    ratio, _, harmonics, between = wf.thd_n(time, out, frequency, start, stop, *BAND)
+    figures = {"gain_err_pct": [(amplitude / (4.0 * signal_in) - 1.0) * 100.0],
+               "thdn_pct": [ratio * 100.0],
+               "between_mv": [between * 1e3]}
+    for order, harmonic in sorted(harmonics.items()):
+        figures[f"h{order}_mv"] = [harmonic * 1e3]
+    figures["cpu_s_per_cycle"] = [cpu_per_cycle(folder, time, fsel)]
+    return figures
 
 
 def psrr(folder, vpwr, fsel):

@@ -1,8 +1,8 @@
-sine: 5 kHz at half scale through the whole channel
+sine: a sine at half scale through the whole channel
 .param vpwr=3.6 fsel=0 trim=8
-.param ten=2u tsine=17u fsig=5k
-.param tend={tsine+1/fsig+0.1u}
-.csparam tsine={tsine} tend={tend} fsig={fsig}
+.param ten=2u tsine=17u fsig=5k tlead=0 periods=1
+.param tspan={tsine+tlead} tend={tspan+periods/fsig+0.1u}
+.csparam tspan={tspan} tend={tend} fsig={fsig} periods={periods}
 
 vbat bat 0 {vpwr}
 vcore core 0 {vdd}
@@ -16,8 +16,12 @@ vinn inn_src 0 sin(0.9 {-vpwr/32} {fsig} {tsine})
 vdcb dcb 0 {vpwr/2}
 vdret dret 0 0
 
-* the DC block and the damper start at the output mean
-.ic v(rcvl)={0.5*vpwr} v(damp)={0.5*vpwr}
+* the DC block starts with the charge that the sine's steady state gives it at tsine, vpwr/4 at
+* OUT into 32 ohm, 1 mH and 47 uF, because its own decay takes 1.5 ms; the damper starts at the
+* output mean
+.param wsig={6.283185307*fsig} xdcb={1/(wsig*47u)} xrcv={wsig*1m-xdcb}
+.param vcap={-vpwr/4*xdcb*32/(32*32+xrcv*xrcv)}
+.ic v(rcvl)={0.5*vpwr+vcap} v(damp)={0.5*vpwr}
 
 .include $ROOT/benches/channel.inc
 
@@ -28,7 +32,8 @@ set num_threads=1
 tran 0.5n $&tend 0 10n
 rusage time
 write wave.raw
-let last = tsine + 1/fsig
-echo "span signal $&tsine $&last"
+let last = tspan + periods/fsig
+echo "span signal $&tspan $&last"
+echo "tone signal $&fsig"
 .endc
 .end

@@ -377,13 +377,77 @@ def read_windows(log_path):
 
 def fundamental(time, value, frequency, start, stop):
     """Amplitude of the component at frequency over [start, stop], a whole number of its periods."""
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise MeasureError("the window is not a whole number of periods")
+    whole_periods(frequency, start, stop)
     angle = 2 * np.pi * frequency * time
     cosine = window_mean(time, value * np.cos(angle), start, stop)
     sine = window_mean(time, value * np.sin(angle), start, stop)
     return 2.0 * float(np.hypot(cosine, sine))
+
+
+def whole_periods(frequency, start, stop):
+    periods = (stop - start) * frequency
+    if not np.isfinite(periods) or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError("the window is not a whole number of periods")
+    return int(round(periods))
+
+
+def bins(time, value, start, stop, lowest, highest):
+    """Amplitudes of the components at k / (stop - start) from lowest to highest in frequency.
+
+    The window's frequency grid is exact for a waveform that is periodic in
+    it, so no taper is used.
+    """
+    span = stop - start
+    first = max(1, int(np.ceil(lowest * span - 1e-9)))
+    last = int(np.floor(highest * span + 1e-9))
+    if last < first:
+        raise MeasureError("the band holds no frequency of the window's grid")
+    if time[-1] < stop <= time[-1] + EDGE_TOLERANCE:
+        stop = float(time[-1])
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run")
+    if np.any(~np.isfinite(value)):
+        raise MeasureError("the waveform holds a value that is not a number")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if np.max(np.diff(t)) > 1.0 / (20.0 * highest):
+        raise MeasureError("the waveform is sampled too coarsely for the band")
+    numbers = np.arange(first, last + 1)
+    amplitudes = np.empty(len(numbers))
+    for index, number in enumerate(numbers):
+        product = v * np.exp(-2j * np.pi * number * (t - start) / span)
+        amplitudes[index] = 2.0 * abs(np.sum((product[1:] + product[:-1]) * np.diff(t)) / 2.0) / span
+    return numbers / span, amplitudes
+
+
+def thd_n(time, value, frequency, start, stop, lowest=20.0, highest=20e3):
+    """THD+N of a sine over [start, stop], a whole number of its periods.
+
+    Every component of the window's frequency grid from lowest to highest
+    except the fundamental counts, harmonic or not. Returns the ratio of their
+    RMS sum to the fundamental, the fundamental's amplitude, the amplitude of
+    each harmonic in the band by its order, and the RMS sum of what lies
+    between the harmonics.
+    """
+    periods = whole_periods(frequency, start, stop)
+    if not lowest <= frequency <= highest:
+        raise MeasureError("the fundamental lies outside the band")
+    frequencies, amplitudes = bins(time, value, start, stop, lowest, highest)
+    order = frequencies * (stop - start) / periods
+    harmonic = np.abs(order - np.round(order)) < 1e-6
+    fundamental_index = np.nonzero(harmonic & (np.round(order) == 1))[0]
+    if len(fundamental_index) != 1 or amplitudes[fundamental_index[0]] <= 0.0:
+        raise MeasureError("the window holds no fundamental")
+    carrier = amplitudes[fundamental_index[0]]
+    rest = np.ones(len(amplitudes), dtype=bool)
+    rest[fundamental_index[0]] = False
+    harmonics = {int(round(n)): float(a) for n, a, keep in zip(order, amplitudes, harmonic & rest) if keep}
+    between = float(np.sqrt(np.sum(amplitudes[~harmonic] ** 2) / 2.0))
+    ratio = float(np.sqrt(np.sum(amplitudes[rest] ** 2)) / carrier)
+    if not ratio < 1.0:
+        raise MeasureError("the band holds more than the fundamental, so no sine was measured")
+    return ratio, float(carrier), harmonics, between
 
 
 def cpu_seconds(log_path):

@@ -439,16 +439,41 @@ def test_eff_missing_or_garbled(tmp_path):
 
 # bench sine
 
-def test_sine_known_answer(tmp_path):
+def sine_case(folder, log):
     time = np.arange(0, 260e-6, 10e-9)
     difference = 0.225 * np.sin(2 * np.pi * 5e3 * (time - 20e-6))
-    out = 1.8 + 4 * 1.03 * difference + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    out = (1.8 + 4 * 1.03 * difference + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+           + 2e-3 * np.sin(3 * 2 * np.pi * 5e3 * (time - 20e-6)) - 1e-3 * np.cos(2 * 2 * np.pi * 5e3 * time))
     signals = {"time": time, "phase": phase_of(time), "out_pin": out,
                "inp_pin": 0.9 + difference / 2, "inn_pin": 0.9 - difference / 2}
-    write_case(tmp_path, signals, f"span signal {20e-6} {220e-6}\nTotal analysis time (seconds) = 104\n")
+    write_case(folder, signals, log)
+    return time
+
+
+def test_sine_known_answer(tmp_path):
+    time = sine_case(tmp_path, f"span signal {20e-6} {220e-6}\ntone signal 5000\nTotal analysis time (seconds) = 104\n")
     figures = post.sine(str(tmp_path), VPWR, 0)
     assert figures["gain_err_pct"][0] == pytest.approx(3.0, abs=0.01)
+    # 2 mV and 1 mV against 0.927 V; the carrier lies far above the band
+    assert figures["h2_mv"][0] == pytest.approx(1.0, abs=0.01)
+    assert figures["h3_mv"][0] == pytest.approx(2.0, abs=0.01)
+    assert figures["h4_mv"][0] == pytest.approx(0.0, abs=0.01)
+    assert "h5_mv" not in figures
+    assert figures["thdn_pct"][0] == pytest.approx(100 * np.sqrt(5e-6) / 0.927, rel=0.01)
     assert figures["cpu_s_per_cycle"][0] == pytest.approx(104 / (time[-1] * 400e3))
+
+
+def test_sine_missing_or_garbled(tmp_path):
+    sine_case(tmp_path, f"span signal {20e-6} {220e-6}\nTotal analysis time (seconds) = 104\n")
+    with pytest.raises(wf.MeasureError):
+        post.sine(str(tmp_path), VPWR, 0)
+    # a span that is not a whole number of periods of the tone
+    sine_case(tmp_path, f"span signal {20e-6} {210e-6}\ntone signal 5000\nTotal analysis time (seconds) = 104\n")
+    with pytest.raises(wf.MeasureError):
+        post.sine(str(tmp_path), VPWR, 0)
+    sine_case(tmp_path, f"span signal {20e-6} {220e-6}\ntone signal 5k\nTotal analysis time (seconds) = 104\n")
+    with pytest.raises(wf.MeasureError):
+        post.sine(str(tmp_path), VPWR, 0)
 
 
 # bench startup

@@ -435,3 +435,78 @@ def test_report_prints_nothing_when_one_figure_is_not_a_number(capsys):
         wf.report({"gain_err_pct": [-0.4], "pulses": [float("nan")]})
     assert capsys.readouterr().out == ""
 
+
+# THD+N
+
+def tones(time, parts):
+    """Sum of (frequency, amplitude, phase) sines on 1.8 V."""
+    return 1.8 + sum(amplitude * np.sin(2 * np.pi * frequency * time + phase) for frequency, amplitude, phase in parts)
+
+
+SINE = [(1e3, 0.9, 0.3), (3e3, 0.5e-3, 1.0), (7e3, 0.3e-3, -2.0), (2.5e3, 0.4e-3, 0.0), (20e3, 0.2e-3, 0.5),
+        (20.5e3, 3e-3, 0.0), (25e3, 5e-3, 0.0), (400e3, 0.3, 0.0)]
+
+
+def test_thd_n_of_known_harmonics_and_tones():
+    time = np.arange(0, 3e-3, 50e-9)
+    ratio, fundamental, harmonics, between = wf.thd_n(time, tones(time, SINE), 1e3, 0.5e-3, 2.5e-3)
+    assert fundamental == pytest.approx(0.9, rel=1e-4)
+    # 20 kHz is in the band, 20.5 and 25 kHz and the carrier are not; 2.5 kHz lies between harmonics
+    assert ratio == pytest.approx(np.sqrt(0.5 ** 2 + 0.3 ** 2 + 0.4 ** 2 + 0.2 ** 2) * 1e-3 / 0.9, rel=1e-3)
+    assert harmonics[3] == pytest.approx(0.5e-3, rel=1e-3)
+    assert harmonics[7] == pytest.approx(0.3e-3, rel=1e-3)
+    assert harmonics[20] == pytest.approx(0.2e-3, rel=1e-3)
+    assert harmonics[2] == pytest.approx(0.0, abs=1e-7)
+    assert sorted(harmonics) == list(range(2, 21))
+    assert between == pytest.approx(0.4e-3 / np.sqrt(2), rel=1e-3)
+
+
+def test_thd_n_scales_with_the_distortion_alone():
+    time = np.arange(0, 2e-3, 50e-9)
+    clean = [(1e3, 0.9, 0.0)]
+    once = wf.thd_n(time, tones(time, clean + [(5e3, 1e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    twice = wf.thd_n(time, tones(time, clean + [(5e3, 2e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    inverted = wf.thd_n(time, tones(time, clean + [(5e3, 1e-3, np.pi)]), 1e3, 0.0, 1e-3)[0]
+    louder = wf.thd_n(time, 2 * tones(time, clean + [(5e3, 1e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    assert once == pytest.approx(1e-3 / 0.9, rel=1e-3)
+    assert twice == pytest.approx(2 * once, rel=1e-3)
+    assert inverted == pytest.approx(once, rel=1e-3)
+    assert louder == pytest.approx(once, rel=1e-3)
+
+
+def test_thd_n_of_white_noise():
+    # 1 mV RMS of white noise sampled every 1 us puts 20 kHz / 500 kHz of its power in the band
+    generator = np.random.default_rng(11)
+    time = np.arange(0, 4e-3 + 1e-9, 1e-6)
+    value = tones(time, [(1e3, 0.9, 0.0)]) + 1e-3 * generator.standard_normal(len(time))
+    ratio, _, _, between = wf.thd_n(time, value, 1e3, 0.0, 4e-3)
+    assert ratio == pytest.approx(np.sqrt(20e3 / 500e3) * 1e-3 * np.sqrt(2) / 0.9, rel=0.15)
+    assert between == pytest.approx(np.sqrt(20e3 / 500e3) * 1e-3 * np.sqrt(3 / 4), rel=0.15)
+
+
+def test_thd_n_on_an_uneven_time_grid():
+    generator = np.random.default_rng(3)
+    time = np.sort(np.concatenate(([0.0, 2e-3], generator.uniform(0, 2e-3, 60000))))
+    ratio, fundamental, harmonics, _ = wf.thd_n(time, tones(time, SINE[:3]), 1e3, 0.0, 2e-3)
+    assert fundamental == pytest.approx(0.9, rel=1e-4)
+    assert harmonics[3] == pytest.approx(0.5e-3, rel=0.01)
+    assert ratio == pytest.approx(np.hypot(0.5e-3, 0.3e-3) / 0.9, rel=0.01)
+
+
+def test_thd_n_missing_or_garbled():
+    time = np.arange(0, 3e-3, 50e-9)
+    value = tones(time, SINE)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 0.5e-3, 2.25e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 2e-3, 4e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, np.full_like(time, 1.8), 1e3, 0.0, 2e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 25e3, 0.0, 2e-3)
+    coarse = np.arange(0, 3e-3, 5e-6)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(coarse, tones(coarse, SINE[:2]), 1e3, 0.0, 2e-3)
+    value[1000] = np.nan
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 0.0, 2e-3)
