@@ -104,7 +104,8 @@ def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=(), dead=N
     dead times. overlap maps a period to (device, current): that device
     conducts the current at 0.4 V of drive for 20 ns in the middle of the
     phase where the other one is on, MN while OUT is high and MP while it is
-    low. receiver holds the receiver's mean current at p1 and p2.
+    low, and the other device's drive has fallen to 2.5 V meanwhile.
+    receiver holds the receiver's mean current at p1 and p2.
     """
     plan = [0.5] * 10 + [0.9] * 10 + [0.1] * 10 + [0.1] * 102 + [high_duty] * 102
     count = len(plan)
@@ -144,8 +145,8 @@ def loop_case(folder, high_duty=0.92, drift=0.1, double=None, missing=(), dead=N
     v1 = 0.9 + drift * np.clip((time - start_p2) / (stop_p2 - start_p2), 0, 1)
     correction = R1 * C1 * drift / (stop_p2 - start_p2)
     out = VPWR * high - 0.1 * load / 0.045 - np.where((time >= start_p2) & (time <= stop_p2), correction, 0.0)
-    drive_high = np.maximum(VPWR * high, 0.4 * (weak_high > 0))
-    drive_low = np.maximum(VPWR * (1 - off_low), 0.4 * (weak_low > 0))
+    drive_high = np.where(weak_low > 0, 2.5, np.maximum(VPWR * high, 0.4 * (weak_high > 0)))
+    drive_low = np.where(weak_high > 0, 2.5, np.maximum(VPWR * (1 - off_low), 0.4 * (weak_low > 0)))
 
     # channel currents as the kit's model reports them: a size, whichever way the current flows
     channel_high = np.where(high > 0.5, np.abs(load), 1e-12) + extra
@@ -237,8 +238,8 @@ def test_loop_pulses_of_the_loaded_windows(tmp_path, missing, double, errors):
 DEAD_ORDERS = [
     {13: (35e-9, DEAD_FALL), 23: (80e-9, DEAD_FALL), 80: (DEAD_RISE, 32e-9), 180: (DEAD_RISE, 90e-9)},
     {23: (35e-9, DEAD_FALL), 13: (80e-9, DEAD_FALL), 180: (DEAD_RISE, 32e-9), 80: (DEAD_RISE, 90e-9)},
-    {80: (35e-9, 90e-9), 180: (80e-9, 32e-9)},
-    {180: (35e-9, 90e-9), 80: (80e-9, 32e-9)},
+    {80: (35e-9, DEAD_FALL), 180: (80e-9, DEAD_FALL), 13: (DEAD_RISE, 32e-9), 23: (DEAD_RISE, 90e-9)},
+    {180: (35e-9, DEAD_FALL), 80: (80e-9, DEAD_FALL), 23: (DEAD_RISE, 32e-9), 13: (DEAD_RISE, 90e-9)},
 ]
 
 
@@ -511,7 +512,7 @@ def test_main_fails_on_a_missing_folder(tmp_path, monkeypatch, capsys):
     assert post.main() == 1
 
 
-def startup_case(folder, through=None):
+def startup_case(folder, through=None, high_start=False):
     """Four enables, each followed by 38 cycles, with disabled spans between them.
 
     The first enable starts at 30% duty for six cycles, the third drifts
@@ -525,6 +526,9 @@ def startup_case(folder, through=None):
     duties = np.full(190, 0.5)
     duties[10:16] = 0.3
     duties[100:138] = 0.45 + 0.001 * np.arange(38)
+    if high_start:
+        # the second enable starts 1.5% of its final value high for eight cycles
+        duties[53:61] = 0.5 * 1.015
     enabled = np.zeros(190, dtype=bool)
     for start in enables.values():
         enabled[start:start + 38] = True
@@ -567,6 +571,13 @@ def test_startup_known_answers(tmp_path):
     assert figures["enable_step_mv"] == pytest.approx([720.0], abs=2.0)
     assert figures["off_drive_v"] == pytest.approx([0.0, 0.0, 0.0, 0.2])
     assert figures["ithrough_ma"] == pytest.approx([0.0], abs=1e-4)
+
+
+def test_startup_settles_within_one_percent_of_the_final_duty(tmp_path):
+    # the running means hold three of the eight high cycles (1.1% high) up to the one from cycle 5;
+    # within 2% the duty would count as settled from the first cycle
+    startup_case(tmp_path, high_start=True)
+    assert post.startup(str(tmp_path), VPWR, 0)["settle_cycles"] == [10, 10, 31, 4]
 
 
 @pytest.mark.parametrize("instant", [5.5 * PERIOD, 139.5 * PERIOD, 170.25 * PERIOD])
