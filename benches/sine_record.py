@@ -1,11 +1,12 @@
 """THD+N of the transistor channel at 1 kHz and half scale, tt, both ranges, under several solver settings.
 
-Usage: python3 benches/sine_record.py [LABEL ...]
+Usage: python3 benches/sine_record.py [--report] [LABEL ...]
 
 Each setting runs bench sine from a copy of its deck that differs only in the
 tone, the lead-in before the measured period and the .options line, through
 `signoff sim` on a copy of the configuration in build/sine_record. The two
 ranges of one setting run at once, and the settings one after the other.
+--report prints the record again from the logs of the last runs.
 """
 
 import re
@@ -60,39 +61,48 @@ def figures(line):
     return values
 
 
+def summary(label, output):
+    """One line a range: THD+N, the leading harmonics and the gain error."""
+    lines = []
+    bench = f"sine_{label}"
+    for fsel in (0, 1):
+        match = re.search(rf"^{re.escape(bench)} tt fsel={fsel}(\.0)?: (.*)$", output, re.MULTILINE)
+        if not match:
+            lines.append(f"{label:10s} {400 * (1 + fsel)} kHz: no figures, see {bench}.log")
+            continue
+        values = figures(match.group(0))
+        harmonics = sorted(((value, name) for name, value in values.items() if re.fullmatch(r"h\d+_mv", name)),
+                           reverse=True)[:LEADING]
+        leading = ", ".join(f"{name[:-3]} {value:.3f}" for value, name in harmonics)
+        lines.append(f"{label:10s} {400 * (1 + fsel)} kHz: THD+N {values['thdn_pct']:.4f}%, "
+                     f"leading harmonics (mV) {leading}, gain error {values['gain_err_pct']:.3f}%, "
+                     f"CPU {values['cpu_s_per_cycle']:.3f} s a cycle")
+    return lines
+
+
 def main():
-    labels = sys.argv[1:] or list(SETTINGS)
+    arguments = sys.argv[1:]
+    report_only = "--report" in arguments
+    labels = [label for label in arguments if label != "--report"] or list(SETTINGS)
     unknown = set(labels) - set(SETTINGS)
     if unknown:
         raise SystemExit(f"sine_record: no setting {', '.join(sorted(unknown))}; known: {', '.join(SETTINGS)}")
     FOLDER.mkdir(parents=True, exist_ok=True)
-    path = write_config(labels)
-    status = 0
+    path = FOLDER / "sine_record.toml" if report_only else write_config(labels)
     record = []
     for label in labels:
-        done = len(record)
         bench = f"sine_{label}"
-        result = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", "tt",
-                                 "--samples", "0", "--at", "fsel=0,1", "-j", "2"],
-                                cwd=ROOT, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (FOLDER / f"{bench}.log").write_text(output)
-        for fsel in (0, 1):
-            match = re.search(rf"^{re.escape(bench)} tt fsel={fsel}: (.*)$", output, re.MULTILINE)
-            if not match:
-                record.append(f"{label:10s} {400 * (1 + fsel)} kHz: no figures, see {bench}.log")
-                status = 1
-                continue
-            values = figures(match.group(0))
-            harmonics = sorted(((value, name) for name, value in values.items() if re.fullmatch(r"h\d+_mv", name)),
-                               reverse=True)[:LEADING]
-            leading = ", ".join(f"{name[:-3]} {value:.3f}" for value, name in harmonics)
-            record.append(f"{label:10s} {400 * (1 + fsel)} kHz: THD+N {values['thdn_pct']:.4f}%, "
-                          f"between harmonics {values['between_mv']:.3f} mV, leading (mV) {leading}, "
-                          f"gain error {values['gain_err_pct']:.3f}%, CPU {values['cpu_s_per_cycle']:.3f} s a cycle")
-        print("\n".join(record[done:]), flush=True)
+        log = FOLDER / f"{bench}.log"
+        if not report_only:
+            result = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", "tt",
+                                     "--samples", "0", "--at", "fsel=0,1", "-j", "2"],
+                                    cwd=ROOT, capture_output=True, text=True)
+            log.write_text(result.stdout + result.stderr)
+        lines = summary(label, log.read_text() if log.is_file() else "")
+        print("\n".join(lines), flush=True)
+        record += lines
     (FOLDER / "record.txt").write_text("\n".join(record) + "\n")
-    return status
+    return 1 if any("no figures" in line for line in record) else 0
 
 
 if __name__ == "__main__":
