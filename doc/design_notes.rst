@@ -491,3 +491,56 @@ Pulses dropped after the duty ramps
 
 Recovery after the duty ramps at ss_cold
    After the offset fix, bench loop at ss_cold and 800 kHz held no pulse in one period of the 10% window (99 of 100), also at reltol 1e-4. The duties before the window showed the loop still dropping pulses from the ramp toward 4% until about 44 us after it, and the window's first periods sat at the shortest pulse (9.55%) before the steady alternation of 9.4% and 10.9% set in near 55 us. The windows after the ramps now open 60 us after them (``trecover`` of 35 us), and the same run holds 100 pulses in both windows.
+
+Measurements
+------------
+
+The whole-channel figures are read by ``benches/post.py`` with the helpers of ``benches/waveform.py``, the drawn core's by ``benches/core_post.py`` and the trim by ``benches/trim.py``. Each has unit tests in ``tests/`` with known answers, unequal values in both orders wherever a worst case is picked, and missing or garbled input. The figures below come from ``signoff sim signoff/receiver_driver.toml BENCH --corner tt --samples 0 -j 2`` (bench core from ``signoff/power_stage.toml``) on the extracted core, unless a note names another run. The load model named below is a scratch deck of the loop bench's sources and load alone, with OUT's mean following the input ideally through 2.5 ohm.
+
+Through-current read as zero
+   The through-current counted the smaller of the two supply pin currents only while both gate drives exceeded 0.5 V. Dead times of 41 ns and more never allow that, so the figure was zero whatever the devices did, and a pin current also carries each edge's junction and gate displacement currents. ``loop.ithrough_ma`` and ``startup.ithrough_ma`` are now the peak, at every saved instant of every window, of the smaller of MP's channel current into OUT and MN's channel current out of OUT, saved from the kit devices (``@m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]`` and the same for ``xmn``). The model reports a channel current as a size in whichever direction the drain-source voltage drives it. An operating point of the device alone with its drain at -0.2 V and its gate on read +95 mA while the current left the drain, and a 12 us scratch run of the channel read MP's current as +4.6 mA while OUT stood 0.9 V above PVDD. Each current is therefore taken as zero while OUT lies beyond its device's source. Bench loop reads 1.1 nA and bench startup 1.4 nA, the off device's leakage, so both benches list the figure in ``as_printed``.
+
+Missed edges in bench core
+   ``core_post.py`` allowed two missing edges in each span and direction, so one pulse skipped in every span passed. Every carrier cycle of a span must now hold exactly one rising and one falling edge, except the first and the last cycle, where the comparator's duty changes. The last cycle of the second span holds two rising edges at both carriers.
+
+Pulses in the loaded windows
+   The 4-period windows p3 and p4 of bench loop, with 0.4 VPWR across the receiver each way, counted no pulses. ``loop.loaded_pulse_errors`` counts the periods of each without exactly one pulse, and row ``one_pulse_per_cycle_loaded`` holds it at zero.
+
+Receiver current at the DC points
+   The loaded points drive about 41 mA through the receiver for 30 to 46 us, which leaves 30 to 44 mV on the 47 uF DC block, and that voltage drove about 1 mA through the receiver in the 100-cycle windows after it (0.6 and 1.0 mA in the 90% window of the load model at 400 and 800 kHz). The DC block's return now follows the block's own voltage, low-pass filtered over 5 us, so that the block's charge drives no current at the DC points while the loaded points keep their steps. The follower's gain is 0.99 rather than 1, because a gain of exactly 1 leaves the operating point undefined. ``loop.rcv_ma`` is the mean receiver current in p1 and p2, ``loop.ripple_ma`` half the filter inductor's peak-to-peak current averaged over the same periods, and row ``receiver_current_at_dc_points`` holds their ratio ``loop.rcv_ripple_pct`` at 10% or less, so that the inductor current reverses in every cycle. Bench loop reads mean currents of -0.27 and 0.19 mA against a ripple of 4.2 to 4.3 mA at 400 kHz (6.5% and 4.5%), and -0.19 and 0.12 mA against 2.1 to 2.2 mA at 800 kHz (9.1% and 5.6%). An output offset of a mismatch sample still drives its own current through the receiver (about 1.9 mA at three sigma by the design review), which the row, judged on the nominal runs, does not see.
+
+   What remains is the tail of the receiver current's step into each DC point, 2.4 to 2.6 mA at the window's start at 400 kHz, decaying with the receiver's L/R of 31 us. The step is driven by four times its voltage for ``tboost``, 8.5 us. In the load model the tail at the window's start fell from 1.0 mA to 0.3 mA with a boost of 9.0 us and to 0.01 mA with 9.2 us, and bench loop at tt and 800 kHz with a boost of 9.1 us read 0.91 to 4.2% in place of 5.6 to 9.1%, with the loaded current at 45.0 mA in place of 42.6 mA (a scratch copy of the deck, ``signoff sim`` with ``--at fsel=1``). The boost time is a timeline parameter of the bench and was left unchanged.
+
+Trim search predicted the wrong way
+   The search predicted the code from an amplitude proportional to 1 / (22 + code), where the carrier's current, and with it the triangle, grows with 22 + code. Its first step went the wrong way (from code 8 to 2 at ss_cold and to 15 at ff_hot) and its test tables had the same law. ``carrier_units`` in ``benches/trim.py`` now holds the DAC's law in one place, the first step takes the code whose units give the target, the secant steps work on the amplitude itself, and the tests build their tables from the same function. The procedure is tested with a stand-in bench that records each simulation's temperature, supplies and code and whose amplitude moves with temperature and core supply, so a search at the corner's own conditions, or an untrimmed error read at the trimmed code, fails a test.
+
+Controlled source in bench trim
+   Bench trim held V1 with a controlled copy of VCM. The first integrator is now the transistor cell, kept in preset with its hold input at VCM and OUT at VPWR/2, so V1 sits at the zero-input level through the cell's own switches and the trim lists ``ota_p`` among its cells. At tt the trimmed error moved from 0.40% to 0.20% at 400 kHz and from 0.06% to -0.38% at 800 kHz, at code 8 in both.
+
+Enable settling band
+   The settling band was 0.01 of duty, 2% of the final value at 50% duty, where the row asks for 1% of the final value. The band, and the check that the state after the window is steady (half the band), are now fractions of the final duty. At tt every enable still settles in 4 cycles, and from then on the 4-cycle means stay within 0.02% of the final value.
+
+THD+N and the sine bench's settings
+   ``wf.thd_n`` takes the Fourier components of OUT at every multiple of one over the window from 20 Hz to 20 kHz, over a whole number of the tone's periods, and returns the root sum of all but the fundamental against the fundamental, harmonic or not. Bench sine starts the DC block with the charge that the sine's steady state gives it at the sine's start, because the block's own decay takes 1.5 ms. ``make sine-record`` runs a 1 kHz sine at half scale at tt in both ranges, a 0.25 ms lead-in and one measured period, with three ``.options`` lines:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - 400 kHz: THD+N, leading harmonics (mV)
+        - 800 kHz: THD+N, leading harmonics (mV)
+        - CPU (s a cycle)
+      * - trapezoidal, reltol 1e-4, KLU
+        - 0.118%: h17 0.63, h19 0.50, h15 0.43, h9 0.38, h7 0.25
+        - 0.069%: h17 0.35, h19 0.34, h15 0.24, h13 0.20, h18 0.13
+        - 2.20, 1.88
+      * - trapezoidal, reltol 5e-4, KLU
+        - 0.123%: h17 0.68, h15 0.40, h11 0.38, h19 0.34, h7 0.32
+        - 0.067%: h17 0.34, h19 0.32, h13 0.23, h15 0.14, h18 0.11
+        - 1.57, 1.22
+      * - gear, reltol 1e-2, KLU
+        - 0.183%: h17 0.78, h9 0.68, h19 0.63, h15 0.63, h3 0.56
+        - 0.232%: h3 1.56, h2 0.81, h15 0.66, h5 0.57, h19 0.44
+        - 0.86, 0.65
+
+   Trapezoidal integration at reltol 5e-4 reads THD+N within 5% of reltol 1e-4. Its spectrum differs from the reference's by 0.071% of the fundamental at 400 kHz and 0.032% at 800 kHz (the root sum of the complex differences in the band, largest 0.28 and 0.12 mV at the 16th harmonic), because an edge that moves by one clock of the logic changes the pattern of the clock quantisation while keeping its size. A single harmonic below about 0.3 mV at 400 kHz and 0.12 mV at 800 kHz is therefore not resolved by either setting, while THD+N is. Gear at reltol 1e-2 adds 0.5 and 1.5 mV of third harmonic and moves the 1 kHz gain by 0.18 and 0.42 points, so bench sine now runs on the trapezoidal method at reltol 5e-4. At 5 kHz its gain error is 0.638% (0.640% at reltol 1e-4 in the first comparison, 0.831% under gear), at 1.50 s of CPU a cycle against 0.84. The 400 kHz channel is above the specification's 0.1% and the 800 kHz channel below it, with mostly odd harmonics from the 7th to the 19th leading, as the dead time makes them, and the second harmonic at 800 kHz is 0.09 mV. Bench sine at 5 kHz measures the first period after the sine starts, so its printed THD+N (0.35%) holds the receiver's start and is for reference only.
