@@ -209,13 +209,32 @@ def test_dead_times_broken_edge_fails():
 
 def test_through_current_counts_overlap_only():
     time = np.arange(0, 1e-6, 1e-9)
-    high = np.where(time < 0.5e-6, 3.6, 0.0)
-    low = np.where(time >= 0.45e-6, 3.6, 0.0)
-    current_high = np.where(time < 0.5e-6, 0.02, 0.0)
-    current_low = np.where((time >= 0.45e-6) & (time < 0.5e-6), 0.003, 0.001)
-    assert wf.through_current(time, current_high, current_low, high, low, 0.5, 0, 1e-6) == pytest.approx(0.003)
-    assert wf.through_current(time, current_low, current_high, low, high, 0.5, 0, 1e-6) == pytest.approx(0.003)
-    assert wf.through_current(time, current_high, current_low, high, low, 0.5, 0.6e-6, 1e-6) == 0.0
+    # MP carries 20 mA until 0.5 us, MN 3 mA from 0.45 us, so 3 mA passes both for 50 ns
+    sourcing = np.where(time < 0.5e-6, 0.02, 0.0)
+    sinking = np.where(time >= 0.45e-6, 0.003, 0.0)
+    assert wf.through_current(time, sourcing, sinking, 0, 1e-6) == pytest.approx(0.003)
+    assert wf.through_current(time, sinking, sourcing, 0, 1e-6) == pytest.approx(0.003)
+    assert wf.through_current(time, sourcing, sinking, 0.6e-6, 1e-6) == 0.0
+    assert wf.through_current(time, sourcing, sinking, 0, 0.4e-6) == 0.0
+
+
+def test_through_current_takes_reversed_current_as_zero():
+    time = np.arange(0, 1e-6, 1e-9)
+    sourcing = np.full_like(time, 0.02)
+    sinking = np.where(time < 0.5e-6, -0.03, 0.001)
+    assert wf.through_current(time, sourcing, sinking, 0, 1e-6) == pytest.approx(0.001)
+    assert wf.through_current(time, sourcing, sinking, 0, 0.45e-6) == 0.0
+    assert wf.through_current(time, -sourcing, sinking, 0, 1e-6) == 0.0
+
+
+def test_through_current_missing_or_garbled():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = np.full_like(time, 0.001)
+    with pytest.raises(wf.MeasureError):
+        wf.through_current(time, current, current, 2e-6, 3e-6)
+    current[500] = np.nan
+    with pytest.raises(wf.MeasureError):
+        wf.through_current(time, current, current, 0, 1e-6)
 
 
 # triangles and settling
@@ -268,9 +287,26 @@ def test_settle_cycles_known_step():
     assert wf.settle_cycles(duties, 0.5, 0.01, 10) == 10
     # a final value 2% away is never reached
     with pytest.raises(wf.NotSettled):
-        wf.settle_cycles(duties, 0.52, 0.01, 10)
+        wf.settle_cycles(duties, 0.51, 0.01, 10)
     ringing = np.concatenate([np.zeros(6), np.tile([0.3, 0.7], 4), np.full(20, 0.5)])
     assert wf.settle_cycles(ringing, 0.5, 0.01, 10) > wf.settle_cycles(duties, 0.5, 0.01, 10)
+
+
+@pytest.mark.parametrize("final", [0.5, 0.1, 0.9])
+def test_settle_band_is_a_fraction_of_the_final_value(final):
+    # 0.7% of the final value off for ten cycles, then 1.5% off for six, then on it; the running
+    # means first stay within 1% from the one that starts at cycle 20, within 2% from cycle 6
+    duties = np.concatenate([np.zeros(6), np.full(10, 1.007 * final), np.full(6, 1.015 * final),
+                             np.full(14, final)])
+    assert wf.settle_cycles(duties, final, 0.01, 10) == 24
+    assert wf.settle_cycles(duties, final, 0.02, 10) == 10
+
+
+def test_settle_band_at_low_duty():
+    # 0.4% of duty off at 10% duty is 4% of the final value
+    with pytest.raises(wf.NotSettled):
+        wf.settle_cycles(np.full(20, 0.104), 0.1, 0.01, 10)
+    assert wf.settle_cycles(np.full(20, 0.1009), 0.1, 0.01, 10) == 4
 
 
 def test_slow_ramp_does_not_settle():
@@ -292,11 +328,17 @@ def test_settle_cycles_garbled():
     with pytest.raises(wf.MeasureError):
         wf.settle_cycles([0.5] * 10, 0.5, 0.01, 10)
     with pytest.raises(wf.MeasureError):
+        wf.settle_cycles([0.5] * 20, 0.0, 0.01, 10)
+    with pytest.raises(wf.MeasureError):
         wf.steady_value([0.5], 0.005)
 
 
 def test_steady_value():
-    assert wf.steady_value([0.50, 0.51, 0.50, 0.51, 0.50, 0.51], 0.005) == pytest.approx(0.505)
+    assert wf.steady_value([0.50, 0.505, 0.50, 0.505, 0.50, 0.505], 0.01) == pytest.approx(0.5025)
+    # halves 0.1% of duty apart: within half a percent of 50%, not of 10%
+    assert wf.steady_value([0.500, 0.500, 0.500, 0.501, 0.501, 0.501], 0.005) == pytest.approx(0.5005)
+    with pytest.raises(wf.NotSettled):
+        wf.steady_value([0.100, 0.100, 0.100, 0.101, 0.101, 0.101], 0.005)
 
 
 def test_duties_per_period():
@@ -392,3 +434,79 @@ def test_report_prints_nothing_when_one_figure_is_not_a_number(capsys):
     with pytest.raises(wf.MeasureError):
         wf.report({"gain_err_pct": [-0.4], "pulses": [float("nan")]})
     assert capsys.readouterr().out == ""
+
+
+# THD+N
+
+def tones(time, parts):
+    """Sum of (frequency, amplitude, phase) sines on 1.8 V."""
+    return 1.8 + sum(amplitude * np.sin(2 * np.pi * frequency * time + phase) for frequency, amplitude, phase in parts)
+
+
+SINE = [(1e3, 0.9, 0.3), (3e3, 0.5e-3, 1.0), (7e3, 0.3e-3, -2.0), (2.5e3, 0.4e-3, 0.0), (20e3, 0.2e-3, 0.5),
+        (20.5e3, 3e-3, 0.0), (25e3, 5e-3, 0.0), (400e3, 0.3, 0.0)]
+
+
+def test_thd_n_of_known_harmonics_and_tones():
+    time = np.arange(0, 3e-3, 50e-9)
+    ratio, fundamental, harmonics, between = wf.thd_n(time, tones(time, SINE), 1e3, 0.5e-3, 2.5e-3)
+    assert fundamental == pytest.approx(0.9, rel=1e-4)
+    # 20 kHz is in the band, 20.5 and 25 kHz and the carrier are not; 2.5 kHz lies between harmonics
+    assert ratio == pytest.approx(np.sqrt(0.5 ** 2 + 0.3 ** 2 + 0.4 ** 2 + 0.2 ** 2) * 1e-3 / 0.9, rel=1e-3)
+    assert harmonics[3] == pytest.approx(0.5e-3, rel=1e-3)
+    assert harmonics[7] == pytest.approx(0.3e-3, rel=1e-3)
+    assert harmonics[20] == pytest.approx(0.2e-3, rel=1e-3)
+    assert harmonics[2] == pytest.approx(0.0, abs=1e-7)
+    assert sorted(harmonics) == list(range(2, 21))
+    assert between == pytest.approx(0.4e-3 / np.sqrt(2), rel=1e-3)
+
+
+def test_thd_n_scales_with_the_distortion_alone():
+    time = np.arange(0, 2e-3, 50e-9)
+    clean = [(1e3, 0.9, 0.0)]
+    once = wf.thd_n(time, tones(time, clean + [(5e3, 1e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    twice = wf.thd_n(time, tones(time, clean + [(5e3, 2e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    inverted = wf.thd_n(time, tones(time, clean + [(5e3, 1e-3, np.pi)]), 1e3, 0.0, 1e-3)[0]
+    louder = wf.thd_n(time, 2 * tones(time, clean + [(5e3, 1e-3, 0.0)]), 1e3, 0.0, 1e-3)[0]
+    assert once == pytest.approx(1e-3 / 0.9, rel=1e-3)
+    assert twice == pytest.approx(2 * once, rel=1e-3)
+    assert inverted == pytest.approx(once, rel=1e-3)
+    assert louder == pytest.approx(once, rel=1e-3)
+
+
+def test_thd_n_of_white_noise():
+    # 1 mV RMS of white noise sampled every 1 us puts 20 kHz / 500 kHz of its power in the band
+    generator = np.random.default_rng(11)
+    time = np.arange(0, 4e-3 + 1e-9, 1e-6)
+    value = tones(time, [(1e3, 0.9, 0.0)]) + 1e-3 * generator.standard_normal(len(time))
+    ratio, _, _, between = wf.thd_n(time, value, 1e3, 0.0, 4e-3)
+    assert ratio == pytest.approx(np.sqrt(20e3 / 500e3) * 1e-3 * np.sqrt(2) / 0.9, rel=0.15)
+    assert between == pytest.approx(np.sqrt(20e3 / 500e3) * 1e-3 * np.sqrt(3 / 4), rel=0.15)
+
+
+def test_thd_n_on_an_uneven_time_grid():
+    generator = np.random.default_rng(3)
+    time = np.sort(np.concatenate(([0.0, 2e-3], generator.uniform(0, 2e-3, 60000))))
+    ratio, fundamental, harmonics, _ = wf.thd_n(time, tones(time, SINE[:3]), 1e3, 0.0, 2e-3)
+    assert fundamental == pytest.approx(0.9, rel=1e-4)
+    assert harmonics[3] == pytest.approx(0.5e-3, rel=0.01)
+    assert ratio == pytest.approx(np.hypot(0.5e-3, 0.3e-3) / 0.9, rel=0.01)
+
+
+def test_thd_n_missing_or_garbled():
+    time = np.arange(0, 3e-3, 50e-9)
+    value = tones(time, SINE)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 0.5e-3, 2.25e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 2e-3, 4e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, np.full_like(time, 1.8), 1e3, 0.0, 2e-3)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 25e3, 0.0, 2e-3)
+    coarse = np.arange(0, 3e-3, 5e-6)
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(coarse, tones(coarse, SINE[:2]), 1e3, 0.0, 2e-3)
+    value[1000] = np.nan
+    with pytest.raises(wf.MeasureError):
+        wf.thd_n(time, value, 1e3, 0.0, 2e-3)
