@@ -207,15 +207,19 @@ def dead_times(time, drive_off, drive_on, level, start, stop):
     return np.array(result)
 
 
-def through_current(time, current_high, current_low, drive_high, drive_low, level, start, stop):
-    """Peak of the smaller device current while both drives exceed level (0 if they never do)."""
+def through_current(time, sourcing, sinking, start, stop):
+    """Peak of the smaller of two channel currents over [start, stop], each taken as zero while negative.
+
+    sourcing is the high side's current into OUT and sinking the low side's current out of it, so
+    their smaller one is current that passes through both devices at once.
+    """
     inside = (time >= start) & (time <= stop)
-    both = inside & (drive_high > level) & (drive_low > level)
     if not np.any(inside):
         raise MeasureError("the window holds no sample")
-    if not np.any(both):
-        return 0.0
-    return float(np.max(np.minimum(current_high[both], current_low[both])))
+    both = np.minimum(np.maximum(sourcing[inside], 0.0), np.maximum(sinking[inside], 0.0))
+    if np.any(~np.isfinite(both)):
+        raise MeasureError("a channel current is not a number")
+    return float(np.max(both))
 
 
 RAMP_RESIDUAL = 0.15
@@ -253,35 +257,38 @@ def ramp_amplitude(time, value, turns, start, stop, middle=0.5):
     return float(np.mean(swings)) / 2.0
 
 
-def settle_cycles(duties, final, band, hold, average=4):
-    """Cycles from the first one until the running mean duty stays within band of final.
+def settle_cycles(duties, final, fraction, hold, average=4):
+    """Cycles from the first one until the running mean duty stays within fraction of final.
 
     duties holds one duty a carrier cycle; final comes from a steady state
     after these cycles. Settled means `hold` consecutive running means of
-    `average` cycles all lie within band (absolute, in duty) of final.
+    `average` cycles all lie within fraction x final of final.
     """
     duties = np.asarray(duties, dtype=float)
     if len(duties) < average + hold - 1:
         raise MeasureError("too few cycles to judge settling")
     if np.any(~np.isfinite(duties)) or not np.isfinite(final):
         raise MeasureError("a duty is not a number")
+    if final <= 0.0:
+        raise MeasureError("the final duty is not positive")
     running = np.convolve(duties, np.ones(average) / average, mode="valid")
-    inside = np.abs(running - final) <= band
+    inside = np.abs(running - final) <= fraction * final
     for index in range(len(running) - hold + 1):
         if np.all(inside[index:index + hold]):
             return index + average
     raise NotSettled("the duty never settles")
 
 
-def steady_value(values, band):
-    """Mean of values, which must be steady: the means of both halves agree within band."""
+def steady_value(values, fraction):
+    """Mean of values, which must be steady: the means of both halves agree within fraction of it."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or np.any(~np.isfinite(values)):
         raise MeasureError("too few cycles, or a value that is not a number, for a steady state")
     half = len(values) // 2
-    if abs(np.mean(values[half:]) - np.mean(values[:half])) > band:
+    mean = float(np.mean(values))
+    if abs(np.mean(values[half:]) - np.mean(values[:half])) > fraction * abs(mean):
         raise NotSettled("the state after the settling window still drifts")
-    return float(np.mean(values))
+    return mean
 
 
 def duties(time, out, level, edges):
@@ -370,13 +377,77 @@ def read_windows(log_path):
 
 def fundamental(time, value, frequency, start, stop):
     """Amplitude of the component at frequency over [start, stop], a whole number of its periods."""
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise MeasureError("the window is not a whole number of periods")
+    whole_periods(frequency, start, stop)
     angle = 2 * np.pi * frequency * time
     cosine = window_mean(time, value * np.cos(angle), start, stop)
     sine = window_mean(time, value * np.sin(angle), start, stop)
     return 2.0 * float(np.hypot(cosine, sine))
+
+
+def whole_periods(frequency, start, stop):
+    periods = (stop - start) * frequency
+    if not np.isfinite(periods) or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError("the window is not a whole number of periods")
+    return int(round(periods))
+
+
+def bins(time, value, start, stop, lowest, highest):
+    """Amplitudes of the components at k / (stop - start) from lowest to highest in frequency.
+
+    The window's frequency grid is exact for a waveform that is periodic in
+    it, so no taper is used.
+    """
+    span = stop - start
+    first = max(1, int(np.ceil(lowest * span - 1e-9)))
+    last = int(np.floor(highest * span + 1e-9))
+    if last < first:
+        raise MeasureError("the band holds no frequency of the window's grid")
+    if time[-1] < stop <= time[-1] + EDGE_TOLERANCE:
+        stop = float(time[-1])
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run")
+    if np.any(~np.isfinite(value)):
+        raise MeasureError("the waveform holds a value that is not a number")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if np.max(np.diff(t)) > 1.0 / (20.0 * highest):
+        raise MeasureError("the waveform is sampled too coarsely for the band")
+    numbers = np.arange(first, last + 1)
+    amplitudes = np.empty(len(numbers))
+    for index, number in enumerate(numbers):
+        product = v * np.exp(-2j * np.pi * number * (t - start) / span)
+        amplitudes[index] = 2.0 * abs(np.sum((product[1:] + product[:-1]) * np.diff(t)) / 2.0) / span
+    return numbers / span, amplitudes
+
+
+def thd_n(time, value, frequency, start, stop, lowest=20.0, highest=20e3):
+    """THD+N of a sine over [start, stop], a whole number of its periods.
+
+    Every component of the window's frequency grid from lowest to highest
+    except the fundamental counts, harmonic or not. Returns the ratio of their
+    RMS sum to the fundamental, the fundamental's amplitude, the amplitude of
+    each harmonic in the band by its order, and the RMS sum of what lies
+    between the harmonics.
+    """
+    periods = whole_periods(frequency, start, stop)
+    if not lowest <= frequency <= highest:
+        raise MeasureError("the fundamental lies outside the band")
+    frequencies, amplitudes = bins(time, value, start, stop, lowest, highest)
+    order = frequencies * (stop - start) / periods
+    harmonic = np.abs(order - np.round(order)) < 1e-6
+    fundamental_index = np.nonzero(harmonic & (np.round(order) == 1))[0]
+    if len(fundamental_index) != 1 or amplitudes[fundamental_index[0]] <= 0.0:
+        raise MeasureError("the window holds no fundamental")
+    carrier = amplitudes[fundamental_index[0]]
+    rest = np.ones(len(amplitudes), dtype=bool)
+    rest[fundamental_index[0]] = False
+    harmonics = {int(round(n)): float(a) for n, a, keep in zip(order, amplitudes, harmonic & rest) if keep}
+    between = float(np.sqrt(np.sum(amplitudes[~harmonic] ** 2) / 2.0))
+    ratio = float(np.sqrt(np.sum(amplitudes[rest] ** 2)) / carrier)
+    if not ratio < 1.0:
+        raise MeasureError("the band holds more than the fundamental, so no sine was measured")
+    return ratio, float(carrier), harmonics, between
 
 
 def cpu_seconds(log_path):
