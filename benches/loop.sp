@@ -8,18 +8,22 @@ loop: closed-loop gain, pulses, dead time and through-current of the whole chann
 * entered from the loaded point next to it, because a larger step leaves the loop dropping pulses
 * near the shortest pulse for about 40 us at 800 kHz
 .param ten=2u tstart=15u tramp=1u tload=20u tsettle=25u
+* the bench runs twice (benches/loop.py): part 0 holds the 100-cycle windows at a loose tolerance,
+* part 1 the dead-time edges at a tight one, over 10-cycle DC windows
+.param part=0
+.param dcperiods={part > 0 ? 10 : 100}
 * at 800 kHz the 10% and 90% points sit near the shortest pulse that the handshake makes, and the
-* loop drops pulses for up to 55 us (ss_cold) after a loaded point
-.param trecover={fsel*35u}
+* loop drops pulses for up to 55 us (ss_cold) after a loaded point, which only the windows must wait for
+.param trecover={fsel*(1-part)*35u}
 * with ramps=1 (make duty-range, at 800 kHz) each loaded point is then ramped toward 96% and 4%
 .param ramps=0
 .param nramp={16*fsel*ramps} tduty={nramp*tc+1n}
 .param w0={ten+tstart} tp3={w0+5*tc}
 .param w3={tp3+tload} r3={w3+5*tc} tp2={r3+tduty}
-.param w2={tp2+tsettle+trecover} tp4={w2+101*tc}
+.param w2={tp2+tsettle+trecover} tp4={w2+(dcperiods+1)*tc}
 .param w4={tp4+tload} r4={w4+5*tc} tp1={r4+tduty}
-.param w1={tp1+tsettle+trecover} tend={w1+101.2*tc}
-.csparam mismatch={MC_MM_SWITCH} w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
+.param w1={tp1+tsettle+trecover} tend={w1+(dcperiods+1.2)*tc}
+.csparam part={part} dcperiods={dcperiods} w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} r3={r3} r4={r4} nramp={nramp} tend={tend}
 
 * a change of receiver current is driven with four times its voltage for L/R ln(4/3), so that it
 * arrives in one step (L/R is 31 us with the filter, the damper and the output resistance)
@@ -74,6 +78,9 @@ vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {
 * dead times scatter by 3 ns from edge to edge under gear at reltol 1e-2, against 0.2 ns at reltol 1e-4;
 * at reltol 1e-3 the least dead times read up to 3.6 ns low at ss_cold and 1.7 ns at tt and 800 kHz,
 * more than a tenth of their margins
+* the edges: dead times scatter by 3 ns from edge to edge under gear at reltol 1e-2, against 0.2 ns at
+* reltol 1e-4, and at reltol 1e-3 the least dead times read up to 3.6 ns low at ss_cold and 1.7 ns at
+* tt and 800 kHz, more than a tenth of their margins
 .options method=trap reltol=5e-4 klu chgtol=1e-13
 
 .save out_pin phase xdut.v1 xdut.v2 xdut.xpower.gate_p xdut.xpower.gate_n pvdd_pin pgnd_pin
@@ -81,8 +88,9 @@ vdret dret 0 pwl(0 0 {tp3} 0 {tp3+tramp} {0.3*vpwr} {r3} {0.3*vpwr} {r3+tduty} {
 + @m.xdut.xpower.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpower.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
-* a mismatch sample judges only the gain, which gear at reltol 1e-2 holds within 0.006 points
-if $&mismatch > 0
+* the windows: gear at reltol 1e-2 holds the gain within 0.01 points, and the pulses, the receiver
+* current and the triangle ratio within a tenth of their margins
+if $&part = 0
   option method=gear reltol=1e-2
 end
 set num_threads=1
@@ -92,8 +100,8 @@ write wave.raw
 echo "window p0 $&w0 4"
 echo "window p3 $&w3 4"
 echo "window p4 $&w4 4"
-echo "window p1 $&w1 100"
-echo "window p2 $&w2 100"
+echo "window p1 $&w1 $&dcperiods"
+echo "window p2 $&w2 $&dcperiods"
 if $&nramp > 0
   echo "window r3 $&r3 $&nramp"
   echo "window r4 $&r4 $&nramp"

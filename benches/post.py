@@ -82,28 +82,38 @@ def edge_levels(vpwr):
 
 
 def loop(folder, vpwr, fsel):
+    """Every figure of bench loop from one run that holds both its windows and its edges."""
+    figures = loop_windows(folder, vpwr, fsel)
+    figures.update(loop_edges(folder, vpwr, fsel))
+    return figures
+
+
+def loop_signals(folder, names):
     signals = wf.read_raw(os.path.join(folder, "wave.raw"))
+    windows = wf.read_windows(os.path.join(folder, "run.log"))
+    for name in names:
+        if name not in windows:
+            raise wf.MeasureError(f"the deck echoed no window {name}")
+    edges = carrier_edges(signals)
+    spans = {name: wf.carrier_window(edges, start, periods) for name, (start, periods) in windows.items()}
+    return signals, windows, edges, spans
+
+
+def loop_windows(folder, vpwr, fsel):
+    """Gain, pulses, receiver current and triangle ratio of a run of bench loop."""
     windows = wf.read_windows(os.path.join(folder, "run.log"))
     # the duty ramps run only in make duty-range, and the deck echoes their windows then
     ramps = ("r3", "r4") if "r3" in windows or "r4" in windows else ()
-    for name in ("p0", "p1", "p2", "p3", "p4") + ramps:
-        if name not in windows:
-            raise wf.MeasureError(f"the deck echoed no window {name}")
+    signals, windows, edges, spans = loop_signals(folder, ("p0", "p1", "p2", "p3", "p4") + ramps)
     r1c1 = replica_r1c1(signals)
 
     time = wf.signal(signals, "time")
     out = wf.signal(signals, "out_pin")
     v1 = wf.signal(signals, "xdut.v1")
     v2 = wf.signal(signals, "xdut.v2")
-    drive_high = wf.signal(signals, "pvdd_pin") - wf.signal(signals, "xdut.xpower.gate_p")
-    drive_low = wf.signal(signals, "xdut.xpower.gate_n") - wf.signal(signals, "pgnd_pin")
     current_high = wf.signal(signals, "i(vi_pvdd)")
     current_low = wf.signal(signals, "i(vi_pgnd)")
-    sourcing, sinking = channel_currents(signals)
     difference = wf.signal(signals, "inp_pin") - wf.signal(signals, "inn_pin")
-
-    edges = carrier_edges(signals)
-    spans = {name: wf.carrier_window(edges, start, periods) for name, (start, periods) in windows.items()}
     figures = {}
 
     # gain from the 10% and 90% points
@@ -130,16 +140,6 @@ def loop(folder, vpwr, fsel):
         figures.setdefault("rcv_ma", []).append(mean * 1e3)
         figures.setdefault("ripple_ma", []).append(ripple * 1e3)
         figures.setdefault("rcv_ripple_pct", []).append(abs(mean) / ripple * 100.0)
-
-    # edges at every point, with and without load current
-    rises = np.concatenate([wf.dead_times(time, drive_low, drive_high, DRIVE_EDGE, *spans[name])
-                            for name in ("p1", "p2", "p3", "p4")])
-    falls = np.concatenate([wf.dead_times(time, drive_high, drive_low, DRIVE_EDGE, *spans[name])
-                            for name in ("p1", "p2", "p3", "p4")])
-    figures["dt_rise_ns"] = [rises.min() * 1e9, rises.max() * 1e9]
-    figures["dt_fall_ns"] = [falls.min() * 1e9, falls.max() * 1e9]
-    figures["ithrough_ma"] = [max(wf.through_current(time, sourcing, sinking, *spans[name])
-                                  for name in ("p1", "p2", "p3", "p4")) * 1e3]
     figures["load_ma"] = [wf.window_mean(time, current_high - current_low, *spans[name]) * 1e3
                           for name in ("p3", "p4")]
 
@@ -160,6 +160,27 @@ def loop(folder, vpwr, fsel):
 
     figures["r1c1_us"] = [r1c1 * 1e6]
     figures["cpu_s_per_cycle"] = [cpu_per_cycle(folder, time, fsel)]
+    return figures
+
+
+def loop_edges(folder, vpwr, fsel):
+    """Dead times and through-current of every edge at the DC and loaded points of a run of bench loop."""
+    signals, windows, edges, spans = loop_signals(folder, ("p1", "p2", "p3", "p4"))
+    time = wf.signal(signals, "time")
+    drive_high = wf.signal(signals, "pvdd_pin") - wf.signal(signals, "xdut.xpower.gate_p")
+    drive_low = wf.signal(signals, "xdut.xpower.gate_n") - wf.signal(signals, "pgnd_pin")
+    sourcing, sinking = channel_currents(signals)
+    figures = {}
+
+    # edges at every point, with and without load current
+    rises = np.concatenate([wf.dead_times(time, drive_low, drive_high, DRIVE_EDGE, *spans[name])
+                            for name in ("p1", "p2", "p3", "p4")])
+    falls = np.concatenate([wf.dead_times(time, drive_high, drive_low, DRIVE_EDGE, *spans[name])
+                            for name in ("p1", "p2", "p3", "p4")])
+    figures["dt_rise_ns"] = [rises.min() * 1e9, rises.max() * 1e9]
+    figures["dt_fall_ns"] = [falls.min() * 1e9, falls.max() * 1e9]
+    figures["ithrough_ma"] = [max(wf.through_current(time, sourcing, sinking, *spans[name])
+                                  for name in ("p1", "p2", "p3", "p4")) * 1e3]
     return figures
 
 

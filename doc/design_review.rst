@@ -146,13 +146,13 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC3
      - serious
      - The 10% to 90% step charged the 470 nF damper, so load current still flowed when the 90% window opened and low pulses ran F to D. The drops at ss_cold and 400 kHz had the same cause: the window opened while OUT was still recovering from the step.
-     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node. At 800 kHz the DC windows open 60 us after the duty ramps toward full scale, which drop pulses at their far end; the loop takes up to about 55 us (ss_cold) to recover.
+     - Every DC point starts with the damper and the DC block at that point's mean, through the damper's return node. At 800 kHz the DC windows open 60 us after the loaded points, because the 10% and 90% points sit near the shortest pulse and the loop takes up to about 55 us (ss_cold) to recover from a loaded point.
      - ``loop.pulses`` at every corner and carrier (row ``one_pulse_per_cycle``).
    * - FC4
      - serious
      - Under load current the handshake caps the duty: a low pulse against current out of OUT runs F to D (141 ns), a high pulse against current into OUT runs B to H.
-     - Bench loop ramps the duty by 1% a cycle toward each end with 0.4 VPWR across the receiver at 800 kHz and reports the range with one pulse a cycle. The loaded points for dead time and through-current sit at 80% and 20%, inside that range. The range was not widened, because shortening D or H opens the race of DR13.
-     - ``loop.duty_loaded_pct`` (reported, in the datasheet); ``tests/test_post.py``, ``test_loaded_limit_on_a_ramp``.
+     - ``make duty-range`` ramps the duty by 1% a cycle toward each end with 0.4 VPWR across the receiver at 800 kHz and reports the range with one pulse a cycle. The loaded points for dead time and through-current sit at 80% and 20%, inside that range. The range was not widened, because shortening D or H opens the race of DR13.
+     - ``loop.duty_loaded_pct`` from ``make duty-range`` (recorded, in the datasheet); ``tests/test_post.py``, ``test_loaded_limit_on_a_ramp``.
    * - FC5
      - serious
      - The DC block's return fell to 0 V with the battery, so the filter recharged for about 28 cycles after a core-first enable, and settling was judged on the time OUT spent above VPWR/2, against a final value taken from the window's own tail.
@@ -203,3 +203,98 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
      - A whole-channel run took 2.3 s of CPU a carrier cycle and CI 197 CPU-minutes.
      - Each whole-channel bench and bench core takes the solver settings of a recorded comparison with reltol 1e-4 at each corner and carrier, every span that no figure needs was cut, parallel units and the extracted core's parallel fingers are simulated as one instance each, and the trim search starts at the predicted code. The CI run of commit 3368053 took 110.7 CPU-minutes (18 minutes on 8 cores), still above the 100 aimed at; bench loop takes 58 of them. Open in ``signoff/pending``.
      - The comparisons in the design notes; ``loop.cpu_s_per_cycle``; the CI time in the README.
+
+Review of the drawn core
+------------------------
+
+The landing with the drawn power stage was read again cell by cell, with its layout script, benches and measurement code, and rerun in copies at a fifth crossing, with resistance in the output devices' gates, and under single-line changes to the measurement code. Its findings and the fixes now in the sources are below. Figures come from the runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DC1
+     - serious
+     - With ss transistors at -20 C, VDD 1.62 V and VPWR 5.5 V, full scale (0.69 V each way) starved the transconductor's positive input device through its follower, so the average gm read 2% low at the 90% point and 5.6% at full scale, and the channel's gain error was -1.48%. Block bench gm_dc swept only 0.35 V.
+     - A native NMOS follower shifts the follower's gate below its amplifier, and a matching one the mirror diode, so the input device keeps 0.15 V at full scale there. gm_dc sweeps full scale at the corner's VPWR, and the fifth crossing joins ``make crossings``.
+     - ``gm_dc.gm_fs_err_pct``, rows ``transconductor_full_scale`` and ``transconductor_full_scale_crossing`` (ss_cold at VPWR 5.5 V); ``make crossings`` and bench loop at the crossing, recorded in the design notes.
+   * - DC2
+     - serious
+     - At the same crossing the carrier's V1REF/Rc converter left its tail 12 mV, so it worked out of its input range (unity gain 0.4 MHz, 4.7 mV of error).
+     - A native NMOS input pair on a low-threshold mirror keeps the tail at 132 mV or more.
+     - ``carrier_dc.conv_tail_mv`` and ``carrier_dc.conv_err_mv``, rows ``converter_tail_headroom``, ``converter_error`` and their crossing rows.
+   * - DC3
+     - serious
+     - Each output finger's poly was contacted once, about 560 and 580 Ohm of gate that the capacitance-only extraction drops. With it in series at ff_hot and 800 kHz, OUT's falling edge turned MP back on.
+     - MP and MN are rows of 10 um fingers between poly bars contacted along their length into m1 trunks, 4.21 Ohm (MP) and 4.86 Ohm (MN) from the drivers that hold them off to the farthest finger.
+     - ``make resistance`` with ``tests/test_resistance.py``; bench core with those resistances in series at every corner (``layout/series_gate.py``), recorded in the design notes.
+   * - DC4
+     - serious
+     - The guard rings were tied to their supplies by one via, two or none, and LVS cannot see a missing tie.
+     - Rings of 2 um with via arrays along every side that no plate covers, into the PVDD plate, VSS plates and a VPWR rail.
+     - The via count of each ring's tie, printed by the layout script.
+   * - DC5
+     - moderate
+     - The level-shifter latches sat 55 um from MN's OUT diffusion with only p+ rings between.
+     - The latches are at the far end of the rows, 117 um away, behind MN's n-well ring on VPWR.
+     - The layout picture.
+   * - DC6
+     - moderate
+     - The ready sensors sensed the driver end of the gate tracks, which leads the devices when the gate has resistance.
+     - Each sensor has its own track from the far end of its gate trunk.
+     - The series-gate runs of bench core, whose sensors and probes sit at the devices.
+   * - DC7
+     - serious
+     - The through-current was counted only while both drives exceeded 0.5 V, which 41 ns dead times never allow, so the figure was zero by construction.
+     - The figure is the smaller of MP's and MN's channel currents at every instant, read from the kit devices, with no drive gate.
+     - ``tests/test_post.py``, ``test_loop_through_current``, ``test_startup_through_current_anywhere``, ``test_channel_currents_take_their_direction_from_the_rails``; ``loop.ithrough_ma`` and ``startup.ithrough_ma``.
+   * - DC8
+     - serious
+     - Bench core allowed two missing edges in each span and direction, and the loaded windows of bench loop counted no pulses.
+     - Exactly one rising and one falling edge in every carrier cycle of core but a span's first and last; pulses counted in the loaded windows.
+     - ``tests/test_core_post.py``, ``test_one_missing_pulse_fails``; ``loop.loaded_pulse_errors``, row ``one_pulse_per_cycle_loaded``.
+   * - DC9
+     - serious
+     - Worst-of picks were not tested in both orders, so dead times from p1 and p2 only, or the first and last edge, passed.
+     - Tests with unequal values in every window and both orders, and an overlap in one window only.
+     - ``tests/test_post.py``, ``test_loop_dead_times_worst_of_every_window`` and ``test_loop_through_current``.
+   * - DC10
+     - moderate
+     - The trim search's procedure had no test, its predictor took the amplitude as falling with the code, bench trim held V1 with a controlled source, and the trim ended at its top code with 5.9% left at two crossings.
+     - A stand-in bench records every simulation's conditions; the law is ``carrier_units`` in one place; integrator 1 is the transistor cell; the DAC is 21 fixed and 55 reference units. The high-R-and-C corners now need code 14.1 to 14.5, and the low ones code 0, which puts them within 0.7% of target at 27 C, so the range has no code to spare at its low end (a 4-bit DAC with steps of at most 3.5% spans a current ratio of 1.71 against the 1.69 that R and C need).
+     - ``tests/test_trim.py``, ``test_trim_searched_at_nominal_and_judged_at_the_corner``, ``test_search_first_step_goes_the_right_way``; rows ``triangle_amplitude`` and ``triangle_amplitude_crossing``.
+   * - DC11
+     - minor
+     - The enable-settling band was 0.01 of duty, not 1% of the final value.
+     - The band and the steadiness check are fractions of the final duty.
+     - ``tests/test_post.py``, ``test_startup_settles_within_one_percent_of_the_final_duty``; ``startup.settle_cycles``.
+   * - DC12
+     - minor
+     - psrr's solver setting was judged in dB, and the loop setting's deciding case had no reference tighter than reltol 1e-4.
+     - psrr's comparison is recorded in microvolts of the output's move, the unit of its limit. The loop's edges at ss_cold and 800 kHz were run at reltol 1e-5.
+     - Design notes, Solver settings.
+   * - DC13
+     - minor
+     - The loaded points left charge on the 47 uF, which drove about 1 mA through the receiver in the DC windows.
+     - The DC block's return follows the block's own voltage, and each current step is driven for the receiver's measured L/R.
+     - ``loop.rcv_ripple_pct``, row ``receiver_current_at_dc_points``.
+   * - DC14
+     - minor
+     - Schematic junction areas of the multi-finger devices were twice the drawn value, and four comments were wrong at corners.
+     - Drawn areas in the schematic; the range switch, ota_n's tail, the hold string and ready_hi's bias given with the figures that show them. The datasheet states that the kit models threshold mismatch only.
+     - Reading; ``ps_timing`` prints the hold string's draw and the sense bias.
+   * - DC15
+     - serious
+     - THD+N is set by the dead time's current-dependent output edge, odd harmonics 7 to 17 that meet only about 20 dB of loop gain.
+     - Lowered at its cause with the real-number model, which carries the dead time with the load current.
+     - ``model.thdn_pct``, pending with the model.
+   * - DC16
+     - serious
+     - Bench sine's settings were chosen on its gain alone, and gear at reltol 1e-2 made a third harmonic that the trapezoidal method at reltol 5e-4 does not.
+     - Bench sine runs on the trapezoidal method at reltol 5e-4, within 5% of reltol 1e-4 in THD+N.
+     - ``make sine-record``, recorded in the design notes.
