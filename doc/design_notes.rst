@@ -204,6 +204,8 @@ VCM disturbed at enable
 V2 preset level
    The 2 kOhm preset switch across C2 carries the carrier current while the carrier is held, which left V2 about 10 mV high. The switch is four times wider (about 500 Ohm).
 
+   With ss transistors at -20 C, VDD at 1.62 V and VPWR at 5.5 V the switch is about 1.2 kOhm and carries 8.1 uA, and V2 read 9.44 mV against the row's 8 mV. The switch is twice as wide again (w = 16 um, 150 Ohm at tt and 520 Ohm at ss_cold from an operating point of the switch alone), and V2 reads 4.50 mV there, 0.84, 2.41 and 1.02 mV at tt, ss_cold and ff_hot (``signoff sim signoff/receiver_driver.toml ref_settle --corner tt,ss_cold,ff_hot --samples 0``, and ``--corner ss_cold --at vpwr=5.5``). The phase margins of bench stab at the three corners read as before, the least 53.6 degrees (sink booster, ff_hot) and 64.3 degrees for the second integrator's preset loop.
+
 Resistor ratio matching
    The 11-unit legs, R3 and the lower leg of the V1REF divider, set most of the ratio error (ratio sigma 0.101%, 151 uV at OUT a sigma for a 300 mV rail step). Each is now three parallel strings of 33 units, the same resistance at nine times the area, and the ratio sigma is 0.0457%. R1 is unchanged, so its capacitance does not move the loop.
 
@@ -256,16 +258,27 @@ Simulation cost
 ---------------
 
 Parallel units simulated one by one
-   Device evaluation is two thirds of a whole-channel run's CPU, and the channel held about 360 MOSFETs, 103 of them unit devices of the carrier's mirrors and 38 parallel fingers of the extracted core. Each group of parallel units of one size is now one instance with ``m`` for its current and ``mult`` for its mismatch, which the kit divides by the root of ``mult``, so a group carries the summed units' statistics. This applies to the carrier's mirror and DAC groups and to the transconductor's unit groups, and ``layout/merge_parallel.py`` merges the parallel fingers of Magic's extraction of the drawn core into the netlist that the whole channel simulates (100 MOSFETs become 62). On a 40 us loop run at tt the output edges moved by under 0.1 ns and the CPU fell by 35%. The untrimmed triangle sigma stayed at 1.7% over 8 trim samples. The three parallel strings of R3 and of the lower V1REF leg are simulated as one string of units with ``m`` and ``mult`` of 3, the same to first order in mismatch, which removed 264 nodes. ``make resistor-sigma`` then gave a ratio sigma of 0.0432% (divider 0.0322%, string 0.0319%), 64.8 uV at OUT a sigma, three sigma 194 uV (63.8 dB), and a worst sample of 204 uV (63.4 dB).
+   Device evaluation is two thirds of a whole-channel run's CPU, and the channel held about 360 MOSFETs, 103 of them unit devices of the carrier's mirrors and 38 parallel fingers of the extracted core. Each group of parallel units of one size is now one instance with ``m`` for its current and ``mult`` for its mismatch, which the kit divides by the root of ``mult``, so a group carries the summed units' statistics. This applies to the carrier's mirror and DAC groups and to the transconductor's unit groups, and ``layout/merge_parallel.py`` merges the parallel fingers of Magic's extraction of the drawn core into the netlist that the whole channel simulates (100 MOSFETs became 62; the core drawn in rows of short fingers extracts as 499, which merge into the same 62). On a 40 us loop run at tt the output edges moved by under 0.1 ns and the CPU fell by 35%. The untrimmed triangle sigma stayed at 1.7% over 8 trim samples. The three parallel strings of R3 and of the lower V1REF leg are simulated as one string of units with ``m`` and ``mult`` of 3, the same to first order in mismatch, which removed 264 nodes. ``make resistor-sigma`` then gave a ratio sigma of 0.0432% (divider 0.0322%, string 0.0319%), 64.8 uV at OUT a sigma, three sigma 194 uV (63.8 dB), and a worst sample of 204 uV (63.4 dB).
 
 Trim search
-   The trim bench bisected the codes at 27 C: both ends and four codes between, then the chosen code and code 8 at the corner, eight simulations a run over 14 runs in CI. The carrier's current is 22 fixed units and one unit a code, so the amplitude at code 8 predicts the code; the search now measures code 8, then the predicted code, takes secant steps on the reciprocal of the amplitude while they move by more than one code, and walks one code to close the bracket. ``signoff sim signoff/receiver_driver.toml trim --corner ss_cold --samples 0 -j 2`` chose the same codes with the same figures in six simulations a run, and its CPU fell from 89.0 to 55.6 s. At tt the search and the corner share their conditions, so a run takes three.
+   The trim bench bisected the codes at 27 C: both ends and four codes between, then the chosen code and code 8 at the corner, eight simulations a run over 14 runs in CI. The carrier's current is a number of fixed units and one unit a code (``carrier_units`` in ``benches/trim.py``), so the amplitude at code 8 predicts the code; the search now measures code 8, then the predicted code, takes secant steps on the amplitude while they move by more than one code, and walks one code to close the bracket. ``signoff sim signoff/receiver_driver.toml trim --corner ss_cold --samples 0 -j 2`` chose the same codes with the same figures in six simulations a run, and its CPU fell from 89.0 to 55.6 s. At tt the search and the corner share their conditions, so a run takes three.
 
 Where a loop run's CPU goes
    A 60 us run of bench loop at tt and 400 kHz (24 carrier cycles, reltol 5e-4, with ``rusage all`` added in a scratch copy of the deck) took 10,855 timepoints, 1,267 of them rejected, and 48,724 Newton iterations, 4.4 a timepoint, on 2,327 circuit equations. Loading the devices took 65% of its 42 s and factoring the matrix 17%. The same run with abstol 1e-10 and vntol 1e-5 took 48,324 iterations, so the iterations are not set by the small currents of the bias network. Of about 450 timepoints a cycle, about 250 are the logic's 10 ns step (below).
 
 Step limit of the logic
    d_cosim cannot take back a step of Icarus, so the logic's output delay and the largest timestep are both 10 ns, and about 250 of a loop cycle's 350 timepoints at 400 kHz and reltol 1e-3 come from that limit. A 40 ns delay and step saved 11% and would add 30 ns to every handshake step, so it was not taken. A 40 ns step with the 10 ns delay stops with a time reversal in Icarus.
+
+CI time on a slower host
+   A clean CI run of commit 3368053 on an 8-core host of this kind, with one other simulation beside it, took 50 minutes and 312 CPU-minutes, where the README recorded 110.7 CPU-minutes for the same circuit, and bench loop's 800 kHz runs took 1,315 to 1,542 s of analysis each, near signoff's default limit of 30 minutes a run. In this session ``time make test`` on a clean clone of commit e076fa9 (the same circuit and benches as 3368053, with later changes to documents, a comment and one equivalent comparison in ``benches/trim.py``) took 17.1 minutes and 104.3 CPU-minutes (103.0 user, 1.3 system) on 8 cores, of which the whole-channel runs' analysis was 91.6 minutes: loop 55.5 (41.1 nominal, 14.4 in four mismatch samples), startup 22.5, psrr 9.9, eff 1.9, sine 1.3 and iq 0.5. The levers below were each run against reltol 1e-4 (Solver settings has the comparisons).
+
+   The duty ramps of bench loop at 800 kHz, which only report the duty range under load, moved to ``make duty-range`` (``--at ramps=1``), which cut 40 us from the 488.5 us of an 800 kHz run. The 35 us of recovery before each DC window at 800 kHz stayed, because it is not the ramps that need it. A copy without it held 97 and 98 pulses of 100 at ss_cold and 800 kHz, 97 and 98 at reltol 1e-4 too, and 98 and 99 with the DC block following its own voltage; the duties showed a pulse skipped and the next one doubled near the shortest pulse for the first 20 to 60 us after a loaded point. Taking the DC windows first and the loaded points last was tried at tt and 800 kHz: the step from 90% to 10%, even as a 10 us ramp, left the loop dropping pulses until 37 us after the ramp began, so it saves nothing. The mismatch samples judge only the gain; ending a sample after its DC windows would need the loaded points moved after them, as above, and shortening a sample's loaded points to a few microseconds would save about 5% of a sample, so neither was taken.
+
+   Running the dead-time edges at a tight tolerance while the windows run loose was tried three ways. A second analysis in the same deck does not work with the logic: after ``reset`` a second transient of bench core ran, but d_cosim does not restart its Icarus run, and OUT rose 206 times in 25 us. A cap on the time step with gear at reltol 1e-2 reads the edges better the finer the cap, at a cost: at ss_cold and 800 kHz a 5 ns cap read the least falling dead time 3.9 ns low in 234 s of analysis, and a 2.5 ns cap 0.28 ns low in 361 s, against 323 s for the trapezoidal method at reltol 5e-4 with the 10 ns step; those two runs were on the circuit before the redrawn core and the transconductor's follower shift, and on the circuit as it now stands the 2.5 ns cap read every edge of the short windows 0.6 to 1.2 ns (rising) and 1.8 to 2.2 ns (falling) low against reltol 1e-4, which is a bias of the method and not of the sampling. The third way is taken: ``benches/loop.py``, a command bench, runs the deck ``benches/loop.sp`` twice at each corner, part 0 with the 100-cycle windows under gear at reltol 1e-2 and part 1 with the loaded points and 10-cycle DC windows, without the 800 kHz recovery, under the trapezoidal method at reltol 5e-4. Dead times and through-current come from part 1, and every other figure from part 0; a mismatch sample runs part 0 alone. At tt and 400 kHz the two parts took 233 and 121 s of analysis against 403 s for one run at reltol 5e-4, and at ss_cold and 800 kHz 197 and 136 s against 413 s.
+
+   The logic's 10 ns step was not tried again. A longer step needs a longer output delay of the logic in d_cosim (see Step limit of the logic), which already leaves only about 16.5 ns of the two-clock wait for the power stage to answer in simulation (see Whole channel at the fifth crossing).
+
+   Bench psrr reads its two windows over 10 carrier cycles in place of 20. The R1 C1 correction makes each window's mean exact by charge balance, and at the three corners and in the four mismatch samples the 10-cycle windows read within 4 uV of the 20-cycle ones against the reference (see Solver settings), at 61 to 74 s of analysis a run against 84 to 87 s.
 
 Solver settings
 ---------------
@@ -562,6 +575,62 @@ Startup's gear read the largest gate drive while disabled 0.034 V low at ff_hot,
      - 40.87 to 44.38 ns
      - 41.33 to 44.39 ns
 
+The comparisons above judged psrr's settings in decibels, where the reference itself moves by tens of decibels at microvolts of output. The row's limit of 60 dB is a move of 300 uV at the output for the 300 mV step, so the rule is applied to the move: each setting's move must stay within a tenth of the reference's distance from 300 uV. On the circuit as it now stands, with ``signoff sim`` on copies of the deck that differ in their ``.options`` line or in the windows' length (three corners at 400 kHz, and ``--samples 4`` at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reference (trapezoidal, reltol 1e-4, Sparse, 20 cycles), uV
+     - Trapezoidal, reltol 1e-3, KLU, 20 cycles, uV
+     - The same over 10 cycles (taken), uV
+     - A tenth of the margin, uV
+   * - tt
+     - 6.13
+     - 5.03
+     - 0.42
+     - 29.4
+   * - ss_cold
+     - 0.29
+     - 10.89
+     - 12.33
+     - 30.0
+   * - ff_hot
+     - 2.63
+     - 3.57
+     - 6.21
+     - 29.7
+   * - tt, mismatch samples 1 to 4
+     - 55.79, 53.29, 29.20, 69.03
+     - 57.73, 55.49, 29.13, 66.39
+     - 59.82, 54.57, 26.49, 71.00
+     - 24.4, 24.7, 27.1, 23.1
+
+Every reading of the taken setting lies within 12.1 uV of the reference, the most at ss_cold, where the reference reads 0.3 uV.
+
+Bench loop now runs as two analyses of one deck (see CI time on a slower host), and each part was compared with its own reference on the same timeline, at ss_cold and 800 kHz, the deciding case of the earlier choice, with ``signoff sim`` on copies of ``benches/loop.sp`` as a plain deck (``--at part=1`` for the edges). A reference at reltol 1e-5 was run for the edges. The dead times' margin is their distance above 30 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, figures
+     - Trapezoidal, reltol 1e-5, Sparse
+     - Trapezoidal, reltol 1e-4, Sparse
+     - Taken
+     - Not taken
+   * - Edges, least rising and falling dead time (ns)
+     - 52.59, 53.07
+     - 52.57, 53.06
+     - Trapezoidal, reltol 5e-4, KLU: 52.03 (0.54 low against a tenth of 2.26), 52.07 (0.99 low against 2.31)
+     - Gear, reltol 1e-2, 2.5 ns step: 51.60 (0.97 low), 50.90 (2.16 low)
+   * - Windows, gain error, periods with one pulse, loaded periods without one, receiver current against ripple, triangle ratio
+     -
+     - -0.1720%, 100 and 100, 0, 8.35%, 3.297
+     - Gear, reltol 1e-2, KLU: -0.1555% (0.017 points against a tenth of 0.18), 100 and 100, 0, 8.44% (0.09 against 0.17), 3.297
+     -
+
+The reference at reltol 1e-4 reads the edges within 0.02 ns of reltol 1e-5, so it is converged there. On the circuit before the redrawn core, with the whole timeline in one run, reltol 1e-5 read the least falling dead time 0.25 ns above reltol 1e-4 (50.87 against 50.62 ns), and the setting of that time, the trapezoidal method at reltol 5e-4, read it 2.13 ns low against 1e-5, a hair beyond a tenth of its margin (2.09 ns); its 10-cycle DC windows, which now hold the edges without the recovery, read it 0.99 ns low.
+
 Resistor ratio sigma
 --------------------
 
@@ -785,7 +854,89 @@ The fifth crossing was added later. With the circuit as it then stood, the trans
      - 1.59
      - 9.44, missed
 
-V2 at preset release missed its row at the fifth crossing. A rerun of that deck that also read VG2 put V2 9.55 mV above VG2 and VG2 within 0.33 mV of VCM, so the drop is across integrator 2's preset switch (xpren, w = 8 um), which carries the carrier current while the carrier is held. With ss transistors at -20 C and its gate at 1.62 V the switch is about 1.2 kOhm, and with VPWR at 5.5 V the current at code 8 is 8.1 uA. The carrier as it was before this change read 9.04 mV there, and the larger code-8 current of the new DAC adds 0.4 mV. A copy with the switch twice as wide (w = 16 um) read 5.06 mV at this crossing and 3.65 mV with ss transistors and low R and C. The switch is not changed here, so the row stays missed at this crossing.
+V2 at preset release missed its row at the fifth crossing. A rerun of that deck that also read VG2 put V2 9.55 mV above VG2 and VG2 within 0.33 mV of VCM, so the drop is across integrator 2's preset switch (xpren, w = 8 um), which carries the carrier current while the carrier is held. With ss transistors at -20 C and its gate at 1.62 V the switch is about 1.2 kOhm, and with VPWR at 5.5 V the current at code 8 is 8.1 uA. The carrier as it was before this change read 9.04 mV there, and the larger code-8 current of the new DAC adds 0.4 mV. A copy with the switch twice as wide (w = 16 um) read 5.06 mV at this crossing and 3.65 mV with ss transistors and low R and C. The switch was then widened (see V2 preset level).
+
+After the redrawn core, the changes to the measurement code, bench trim's transistor integrator and the wider V2 preset switch, ``make crossings`` ran every block bench at the five crossings again (about 5 minutes on 2 cores). Every bench ran and every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Five crossings
+     - Least margin at
+   * - ``integrator1_phase_margin``
+     - at least 50 deg
+     - 61.6 to 75.3 deg
+     - ff, 1.62 V, 3.0 V, 400 kHz
+   * - ``integrator2_phase_margin``
+     - at least 50 deg
+     - 61.8 to 95.4 deg
+     - ff, 1.62 V, 3.0 V, 400 kHz
+   * - ``transconductor_phase_margin``
+     - at least 50 deg
+     - 55.5 to 74.1 deg
+     - ff, 1.62 V, 3.0 V
+   * - ``folding_booster_phase_margin``
+     - at least 50 deg
+     - 60.8 to 74.1 deg
+     - ff, 1.62 V, 3.0 V
+   * - ``sink_booster_phase_margin``
+     - at least 50 deg
+     - 54.4 to 69.9 deg
+     - ss, low R and C
+   * - ``preset1_phase_margin``
+     - at least 50 deg
+     - 72.2 to 101.5 deg
+     - ss, low R and C, 400 kHz
+   * - ``preset2_phase_margin``
+     - at least 50 deg
+     - 68.7 to 102.2 deg
+     - ff, high R and C, 800 kHz
+   * - ``triangle_amplitude``
+     - within 10%
+     - -3.90 to +1.05%
+     - ff, high R and C, 400 kHz
+   * - ``triangle_untrimmed`` (reported)
+     -
+     - -20.5 to +38.2%
+     -
+   * - ``carrier_edge_step``
+     - at most 10%
+     - 0.86 to 5.10%
+     - ff, 1.62 V, 3.0 V, 800 kHz
+   * - ``power_stage_ready_time``
+     - at most 25 ns
+     - 12.3 to 21.0 ns
+     - ff, 1.62 V, 3.0 V
+   * - ``transconductor_full_scale``
+     - within 1%
+     - -0.25 to -0.13%
+     - ff, 1.62 V, 3.0 V
+   * - ``converter_phase_margin``
+     - at least 50 deg
+     - 68.7 to 71.7 deg
+     - ss, low R and C
+   * - ``converter_tail_headroom``
+     - at least 100 mV
+     - 132 to 487 mV
+     - ss, low R and C
+   * - ``converter_error``
+     - within 2 mV
+     - -0.97 to +0.97 mV
+     - ff, high R and C
+   * - ``vcm_at_enable``
+     - within 2 mV
+     - -0.023 to -0.018 mV
+     - ff, high R and C
+   * - ``v1ref_at_enable``
+     - within 2 mV
+     - -0.49 to -0.00 mV
+     - ff, high R and C
+   * - ``v2_preset_at_enable``
+     - within 8 mV
+     - 0.75 to 4.50 mV
+     - ss, 1.62 V, 5.5 V
 
 Whole channel at the fifth crossing
    ``signoff sim signoff/receiver_driver.toml loop --corner ss_cold --at vpwr=5.5 --samples 0 -j 2`` ran bench loop at this crossing after the fixes above, on the power stage as drawn at the time (406 and 467 s of analysis at 400 and 800 kHz). Before them the gain error read -1.48% in both ranges.
@@ -840,6 +991,8 @@ Whole channel at the fifth crossing
         - 11.7 to 88.1
 
    The tt columns come from ``signoff sim signoff/receiver_driver.toml loop --corner tt --samples 0 -j 1 --at fsel=0`` and ``--at fsel=1`` (397 and 443 s of analysis). At the fifth crossing and 800 kHz two periods of the 90% window held two pulses. A copy of the deck that also saved the handshake's signals (same figures) showed the cause. In four periods of that window the falling dead time took one clock more (64 ns against 43 to 45 ns), because RDY_HI rose 16.60 to 16.66 ns after RST_HI, where every other edge of the window took 13.0 to 16.4 ns and was captured a clock earlier. The inductor current was near zero at those edges, so during the longer dead time OUT fell to 0.5 to 2.3 V, rose back to 4.8 to 5.6 V, and fell again when MN turned on, which the count reads as a second pulse. The two-clock wait leaves about 16.5 ns after RST_HI, because the logic's 10 ns output delay in simulation takes the rest, and the high side's path from reset to ready is 14.9 ns in block bench ``ps_timing`` at this crossing but up to 16.7 ns in the loop, where OUT moves during the turn-off. This belongs to the power stage and the handshake, which are not changed here.
+
+   On the redrawn core, with the wider V2 preset switch and bench loop in its two analyses, ``signoff sim signoff/receiver_driver.toml loop --corner ss_cold --at vpwr=5.5 --at fsel=0`` (and ``fsel=1``) read a gain error of -0.181% and -0.198%, 100 periods with one pulse in both DC windows and none without one at the loaded points, rising dead times of 44.7 to 46.1 ns, falling dead times of 44.2 to 65.0 ns, a through-current of 21 pA, a triangle ratio of 3.38 and 3.33 and a receiver current of at most 2.4% of the ripple. The falling edges of 64.8 to 65.0 ns take the extra clock of the two-clock wait described above, and in this run no period held two pulses; the waveform of those edges was not read again.
 
 Pulses dropped after the duty ramps
    At 800 kHz the 10% window opened 25 us after the ramp toward 4% duty, where the handshake cannot make the pulse and drops it. The loop was still recovering then (duty 12 to 14% in the ten periods before the window), and two or three periods near the start of the window held no pulse (98 or 99 of 100 at every corner), while the rest of the window held one in each. A comparator crossing of under 1 mV above V1 was too short for the capture flop. The DC windows after the ramps now open 15 us later, and every window holds 100 (bench loop at 800 kHz at tt, ss_cold and ff_hot).

@@ -67,11 +67,13 @@ make sim
 | `make logic` | compiles the carousel and its d_cosim wrapper |
 | `make layout` | draws the power stage into `build/layout/power_stage.gds` and redraws `doc/power_stage_layout.png` from it |
 | `make extracted` | extracts the drawn power stage with `signoff extract` and merges its parallel fingers into `build/extracted/power_stage_merged.spice`, the netlist that every whole-channel run simulates |
-| `make resistance` | the metal resistance of the output paths, from the drawn layout |
-| `make crossings` | runs every block bench at the four crossings of the specification's ranges (outside CI, about 10 minutes on 2 cores) |
+| `make resistance` | the metal resistance of the output paths and the gate resistance of MP and MN from their drivers, from the drawn layout |
+| `make crossings` | runs every block bench at the five crossings of the specification's ranges (outside CI, about 5 minutes on 2 cores) |
+| `make duty-range` | bench loop at 800 kHz with its loaded points ramped toward full scale, which reports the duty range that the handshake keeps under load (outside CI) |
+| `make sine-record` | THD+N of a 1 kHz sine at half scale, tt, both ranges, under three solver settings (outside CI, about 1.5 hours on 2 cores) |
 | `make resistor-sigma` | the resistor ratio over 80 fixed-seed mismatch samples (outside CI) |
 | `make offset-sigma` | the transconductor's output offset over 40 fixed-seed mismatch samples of block bench `gm_dc` (outside CI) |
-| `python3 benches/compare_settings.py BENCH [CORNER] [FSEL] [--candidate OPTIONS] [--no-reference]` | runs a bench with its solver settings, again with reltol 1e-4 on the default solver, and with each candidate `.options` line |
+| `python3 benches/compare_settings.py BENCH [CORNER] [FSEL] [--candidate OPTIONS] [--no-reference]` | runs a deck bench with its solver settings, again with reltol 1e-4 on the default solver, and with each candidate `.options` line |
 
 CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make test`.
 
@@ -81,8 +83,8 @@ CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make t
 |---|---|
 | `cells/` | one block a file: `gm_input`, `ota_p`, `ota_n`, `integrator1`, `integrator2`, `carrier`, `comparator`, `bias`, `level_shifter`, `driver_hi`, `driver_lo`, `ready_hi`, `ready_lo`, `power_stage`, and the top `receiver_driver` |
 | `rtl/` | `carousel.sv` |
-| `layout/` | the klayout.db script that draws the power stage, its device and net readers, the script of its picture, the metal resistance of its output paths, and the merge of the extracted fingers |
-| `benches/` | whole-channel decks (`loop`, `sine`, `psrr`, `iq`, `eff`, `startup`) on the shared harness `channel.inc`, their measurement code (`waveform.py`, `post.py`), the drawn core's bench `core`, the stability bench `stab`, the trim search `trim.py`, block benches in `blocks/`, the crossings and settings scripts, and the logic's bench and d_cosim wrapper in `logic/` |
+| `layout/` | the klayout.db script that draws the power stage, its device and net readers, the script of its picture, the metal and gate resistance of its paths, the merge of the extracted fingers, and the run of bench core with the gate resistance in series |
+| `benches/` | whole-channel decks (`loop`, `sine`, `psrr`, `iq`, `eff`, `startup`) on the shared harness `channel.inc`, bench loop's two analyses (`loop.py`), their measurement code (`waveform.py`, `post.py`), the 1 kHz THD+N record (`sine_record.py`), the drawn core's bench `core`, the stability bench `stab`, the trim search `trim.py`, block benches in `blocks/`, the crossings and settings scripts, and the logic's bench and d_cosim wrapper in `logic/` |
 | `flow/` | the OpenROAD flow script for the carousel and its timing readout |
 | `signoff/` | the configurations of the channel and of the drawn core, the copies of the locked limits, and `pending` |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and the layout's picture |
