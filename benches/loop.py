@@ -1,9 +1,9 @@
 """Bench loop: the deck benches/loop.sp run twice at this corner, and the figures of both runs.
 
 Part 0 holds the 100-cycle windows (gain, pulses, receiver current, triangle ratio)
-at a loose tolerance; part 1 the dead-time edges (dead times, through-current),
-whose crossings need a step of at most 2.5 ns, over 10-cycle DC windows. A
-mismatch sample judges only the gain and runs part 0 alone.
+under gear at reltol 1e-2; part 1 the dead-time edges (dead times, through-current)
+under the trapezoidal method at reltol 5e-4, over 10-cycle DC windows. A mismatch
+sample judges only the gain and runs part 0 alone.
 """
 
 import os
