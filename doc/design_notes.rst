@@ -608,7 +608,7 @@ The comparisons above judged psrr's settings in decibels, where the reference it
 
 Every reading of the taken setting lies within 12.1 uV of the reference, the most at ss_cold, where the reference reads 0.3 uV.
 
-Bench loop now runs as two analyses of one deck (see CI time on a slower host), and each part was compared with its own reference on the same timeline, at ss_cold and 800 kHz, the deciding case of the earlier choice, with ``signoff sim`` on copies of ``benches/loop.sp`` as a plain deck (``--at part=1`` for the edges). A reference at reltol 1e-5 was run for the edges. The dead times' margin is their distance above 30 ns.
+Bench loop now runs as two analyses of one deck (see CI time on a slower host), and each part was compared with its own reference on the same timeline at ss_cold and 800 kHz, the deciding case of the earlier choice, and the windows at tt and 400 kHz, the mismatch samples' case, with ``signoff sim`` on copies of ``benches/loop.sp`` as a plain deck (``--at part=1`` for the edges). A reference at reltol 1e-5 was run for the edges. The dead times' margin is their distance above 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -627,6 +627,11 @@ Bench loop now runs as two analyses of one deck (see CI time on a slower host), 
      -
      - -0.1720%, 100 and 100, 0, 8.35%, 3.297
      - Gear, reltol 1e-2, KLU: -0.1555% (0.017 points against a tenth of 0.18), 100 and 100, 0, 8.44% (0.09 against 0.17), 3.297
+     -
+   * - tt, 400 kHz: windows, the same figures; least rising and falling dead time of the 100-cycle windows against the edges part
+     -
+     - -0.1563%, 100 and 100, 0, 3.44%, 3.526; 47.53 and 47.70 ns
+     - -0.1498% (0.007 points), 100 and 100, 0, 3.46%, 3.522; edges 47.29 and 46.55 ns (1.15 low against a tenth of 1.77)
      -
 
 The reference at reltol 1e-4 reads the edges within 0.02 ns of reltol 1e-5, so it is converged there. On the circuit before the redrawn core, with the whole timeline in one run, reltol 1e-5 read the least falling dead time 0.25 ns above reltol 1e-4 (50.87 against 50.62 ns), and the setting of that time, the trapezoidal method at reltol 5e-4, read it 2.13 ns low against 1e-5, a hair beyond a tenth of its margin (2.09 ns); its 10-cycle DC windows, which now hold the edges without the recovery, read it 0.99 ns low.
