@@ -63,7 +63,7 @@ Pins
    * - TRIM[3:0]
      - in
      - core
-     - carrier current trim, code 8 is nominal, 3.3% a step
+     - carrier current trim, 3.4% of the code-8 current a step; code 8 is the untrimmed setting
 
 Handshake
 ---------
@@ -404,14 +404,14 @@ Under load current the handshake limits the duty at 800 kHz. A low pulse against
 
 The high-side driver is supplied from VPWR while MP's source is PVDD. A battery collapse faster than the PVDD decoupling can follow lifts MP's drive while the channel is disabled (0.36 V at ss_cold for a 5 us fall with 1 uF on PVDD in bench startup, CI run of commit 3368053). While VPWR ramps up below the driver's range, a 254 kOhm string holds MP's gate at PVDD, which draws PVDD/254 kOhm while MP is on.
 
-The drawn core is extracted with capacitance only, so the on resistances above are the devices' alone. The metal of the output paths adds 0.040 Ohm from PVDD to OUT and 0.086 Ohm from OUT to PGND (``make resistance``, from the drawn layout), which the simulations leave out.
+The drawn core is extracted with capacitance only, so the on resistances above are the devices' alone. The metal of the output paths adds 0.037 Ohm from PVDD to OUT and 0.064 Ohm from OUT to PGND, and the gates' own resistance is 4.21 Ohm (MP) and 4.86 Ohm (MN) from the drivers that hold them off (``make resistance``, from the drawn layout), which the simulations leave out. From the single drivers that turn the devices on, the figures are 6.71 and 12.76 Ohm, and bench core with those in series at the device gates reads its dead times within 0.06 ns of bench core without them at every corner, with no edge that turns a device on again (design notes, Gate resistance of the output devices).
 
 The trim reaches the top of its range (code 15) at ss_cold, where the untrimmed triangle is 20% low, and at the crossings of slow transistors with 5.5 V and of fast transistors with high R and C. The bottom code (1) is reached at ff_hot.
 
 Layout
 ------
 
-The power stage is drawn by ``layout/power_stage.py`` with klayout.db (45,317 um2). MP is 16 fingers of 200 um and MN 5 fingers of 200 um, each with both gate ends contacted, and MP, MN and their drivers sit in guard rings tied to VSS, which carries every substrate tap. PVDD, OUT and PGND run as stripes in metal 2 to 4 across the fingers into one plate per net in metal 2 to 5, which carries the pin in metal 5. The extracted netlist holds 100 MOSFETs against the schematic's 65, with 5 MIM capacitors and 5 resistors, and the whole channel simulates it with its parallel fingers merged into 62 (``make extracted``). The picture below is written from the GDS by ``layout/plot.py`` (``make layout``).
+The power stage is drawn by ``layout/power_stage.py`` with klayout.db (63,133 um2). MP is 320 fingers of 10 um in 20 rows of 16, and MN 100 fingers in 20 rows of 5. Each row's gate is a poly bar contacted along its whole length into a 4 um metal 1 trunk, which faces the device's own source plate, so the gate resistance from the drivers that hold a device off to its farthest finger is 4.21 Ohm for MP and 4.86 Ohm for MN (``make resistance``). Each ready sensor reads its gate on a track of its own from the trunk's far end. MP, MN and their drivers sit in 2 um guard rings tied by via arrays along every free side, MP's well ring to the PVDD plate, the p rings and the block's ring to VSS plates in metal 3 and MN's n-well ring to a VPWR rail, and VSS carries every substrate tap. The level-shifter latches sit at the far end of the rows, 117 um from MN's OUT diffusion. PVDD, OUT and PGND run as stripes in metal 2 to 4 across the fingers into one plate per net in metal 2 to 5, which carries the pin in metal 5. The extracted netlist holds 499 MOSFETs, and the whole channel simulates it with its parallel fingers merged into 62 (``make extracted``). The picture below is written from the GDS by ``layout/plot.py`` (``make layout``); metal 3 is drawn as outlines.
 
 .. image:: power_stage_layout.png
    :width: 500px
@@ -419,4 +419,4 @@ The power stage is drawn by ``layout/power_stage.py`` with klayout.db (45,317 um
 Simulation notes
 ----------------
 
-The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. The whole-channel benches sine, iq and eff and the loop's mismatch samples run with the gear method at reltol 1e-2 and the KLU solver. Bench loop runs the trapezoidal method at reltol 5e-4, and psrr, startup and core at reltol 1e-3, because their dead times, supply rejection and peak drives need it. Each choice comes from a comparison with reltol 1e-4 kept in the design notes. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.
+The logic runs in ngspice through d_cosim with its clock generated inside its bench wrapper. Its output delay in simulation is 10 ns, equal to the largest timestep of the whole-channel decks, because a shorter delay let the logic run ahead of a timestep that the analog solver then rejected. The whole-channel benches iq and eff, and bench loop's 100-cycle windows and mismatch samples, run with the gear method at reltol 1e-2 and the KLU solver. Bench loop takes its dead times and through-current from a second analysis of the same deck with shorter DC windows under the trapezoidal method at reltol 5e-4, bench sine runs the trapezoidal method at reltol 5e-4 because its spectrum needs it, and psrr, startup and core run it at reltol 1e-3, because their supply rejection and peak drives need it. Each choice comes from a comparison with reltol 1e-4 kept in the design notes. The kit models the mismatch of threshold voltage only, so the simulated spread of the carrier's mirrors, which run in strong inversion, is optimistic. Noise is not simulated in these benches. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's THD+N, when it is built, will take its noise from a ``.noise`` estimate and say so.

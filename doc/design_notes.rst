@@ -272,13 +272,13 @@ Step limit of the logic
 CI time on a slower host
    A clean CI run of commit 3368053 on an 8-core host of this kind, with one other simulation beside it, took 50 minutes and 312 CPU-minutes, where the README recorded 110.7 CPU-minutes for the same circuit, and bench loop's 800 kHz runs took 1,315 to 1,542 s of analysis each, near signoff's default limit of 30 minutes a run. In this session ``time make test`` on a clean clone of commit e076fa9 (the same circuit and benches as 3368053, with later changes to documents, a comment and one equivalent comparison in ``benches/trim.py``) took 17.1 minutes and 104.3 CPU-minutes (103.0 user, 1.3 system) on 8 cores, of which the whole-channel runs' analysis was 91.6 minutes: loop 55.5 (41.1 nominal, 14.4 in four mismatch samples), startup 22.5, psrr 9.9, eff 1.9, sine 1.3 and iq 0.5. The levers below were each run against reltol 1e-4 (Solver settings has the comparisons).
 
-   The duty ramps of bench loop at 800 kHz, which only report the duty range under load, moved to ``make duty-range`` (``--at ramps=1``), which cut 40 us from the 488.5 us of an 800 kHz run. The 35 us of recovery before each DC window at 800 kHz stayed, because it is not the ramps that need it. A copy without it held 97 and 98 pulses of 100 at ss_cold and 800 kHz, 97 and 98 at reltol 1e-4 too, and 98 and 99 with the DC block following its own voltage; the duties showed a pulse skipped and the next one doubled near the shortest pulse for the first 20 to 60 us after a loaded point. Taking the DC windows first and the loaded points last was tried at tt and 800 kHz: the step from 90% to 10%, even as a 10 us ramp, left the loop dropping pulses until 37 us after the ramp began, so it saves nothing. The mismatch samples judge only the gain; ending a sample after its DC windows would need the loaded points moved after them, as above, and shortening a sample's loaded points to a few microseconds would save about 5% of a sample, so neither was taken.
+   The duty ramps of bench loop at 800 kHz, which only report the duty range under load, moved to ``make duty-range`` (``--at ramps=1``), which cut 40 us from the 488.5 us of an 800 kHz run. The 35 us of recovery before each DC window at 800 kHz stayed, because it is not the ramps that need it. A copy without it held 97 and 98 pulses of 100 at ss_cold and 800 kHz, and 97 and 98 at reltol 1e-4 too, on the circuit before the redrawn core, and 98 and 99 on the redrawn core with the DC block following its own voltage; the duties showed a pulse skipped and the next one doubled near the shortest pulse for up to 60 us after a loaded point. Taking the DC windows first and the loaded points last was tried at tt and 800 kHz: the step from 90% to 10%, even as a 10 us ramp, left the loop dropping pulses until 37 us after the ramp began, so it saves nothing. The mismatch samples judge only the gain; ending a sample after its DC windows would need the loaded points moved after them, as above, and shortening a sample's loaded points to a few microseconds would save about 5% of a sample, so neither was taken.
 
    Running the dead-time edges at a tight tolerance while the windows run loose was tried three ways. A second analysis in the same deck does not work with the logic: after ``reset`` a second transient of bench core ran, but d_cosim does not restart its Icarus run, and OUT rose 206 times in 25 us. A cap on the time step with gear at reltol 1e-2 reads the edges better the finer the cap, at a cost: at ss_cold and 800 kHz a 5 ns cap read the least falling dead time 3.9 ns low in 234 s of analysis, and a 2.5 ns cap 0.28 ns low in 361 s, against 323 s for the trapezoidal method at reltol 5e-4 with the 10 ns step; those two runs were on the circuit before the redrawn core and the transconductor's follower shift, and on the circuit as it now stands the 2.5 ns cap read every edge of the short windows 0.6 to 1.2 ns (rising) and 1.8 to 2.2 ns (falling) low against reltol 1e-4, which is a bias of the method and not of the sampling. The third way is taken: ``benches/loop.py``, a command bench, runs the deck ``benches/loop.sp`` twice at each corner, part 0 with the 100-cycle windows under gear at reltol 1e-2 and part 1 with the loaded points and 10-cycle DC windows, without the 800 kHz recovery, under the trapezoidal method at reltol 5e-4. Dead times and through-current come from part 1, and every other figure from part 0; a mismatch sample runs part 0 alone. At tt and 400 kHz the two parts took 233 and 121 s of analysis against 403 s for one run at reltol 5e-4, and at ss_cold and 800 kHz 197 and 136 s against 413 s.
 
    The logic's 10 ns step was not tried again. A longer step needs a longer output delay of the logic in d_cosim (see Step limit of the logic), which already leaves only about 16.5 ns of the two-clock wait for the power stage to answer in simulation (see Whole channel at the fifth crossing).
 
-   Bench psrr reads its two windows over 10 carrier cycles in place of 20. The R1 C1 correction makes each window's mean exact by charge balance, and at the three corners and in the four mismatch samples the 10-cycle windows read within 4 uV of the 20-cycle ones against the reference (see Solver settings), at 61 to 74 s of analysis a run against 84 to 87 s.
+   Bench psrr reads its two windows over 10 carrier cycles in place of 20. The R1 C1 correction makes each window's mean exact by charge balance, and at the three corners and in the four mismatch samples the 10-cycle windows read within 12.1 uV of the reference, against allowances of 23 to 30 uV (see Solver settings), at 61 to 74 s of analysis a run against 84 to 87 s.
 
 Solver settings
 ---------------
