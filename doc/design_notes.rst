@@ -1023,7 +1023,7 @@ Pulses in the loaded windows
 Receiver current at the DC points
    The loaded points drive about 41 mA through the receiver for 30 to 46 us, which leaves 30 to 44 mV on the 47 uF DC block, and that voltage drove about 1 mA through the receiver in the 100-cycle windows after it (0.6 and 1.0 mA in the 90% window of the load model at 400 and 800 kHz). The DC block's return now follows the block's own voltage, low-pass filtered over 5 us, so that the block's charge drives no current at the DC points while the loaded points keep their steps. The follower's gain is 0.99 rather than 1, because a gain of exactly 1 leaves the operating point undefined. ``loop.rcv_ma`` is the mean receiver current in p1 and p2, ``loop.ripple_ma`` half the filter inductor's peak-to-peak current averaged over the same periods, and row ``receiver_current_at_dc_points`` holds their ratio ``loop.rcv_ripple_pct`` at 10% or less, so that the inductor current reverses in every cycle. Bench loop reads mean currents of -0.27 and 0.19 mA against a ripple of 4.2 to 4.3 mA at 400 kHz (6.5% and 4.5%), and -0.19 and 0.12 mA against 2.1 to 2.2 mA at 800 kHz (9.1% and 5.6%). An output offset of a mismatch sample still drives its own current through the receiver (about 1.9 mA at three sigma by the design review), which the row, judged on the nominal runs, does not see.
 
-   What remains is the tail of the receiver current's step into each DC point, 2.4 to 2.6 mA at the window's start at 400 kHz, decaying with the receiver's L/R of 31 us. The step is driven by four times its voltage for ``tboost``, 8.5 us. In the load model the tail at the window's start fell from 1.0 mA to 0.3 mA with a boost of 9.0 us and to 0.01 mA with 9.2 us, and bench loop at tt and 800 kHz with a boost of 9.1 us read 0.91 to 4.2% in place of 5.6 to 9.1%, with the loaded current at 45.0 mA in place of 42.6 mA (a scratch copy of the deck, ``signoff sim`` with ``--at fsel=1``). The boost time is a timeline parameter of the bench and was left unchanged.
+   What remains is the tail of the receiver current's step into each DC point, 2.4 to 2.6 mA at the window's start at 400 kHz, decaying with the receiver's L/R of 31 us. The step is driven by four times its voltage for ``tboost``, 8.5 us. In the load model the tail at the window's start fell from 1.0 mA to 0.3 mA with a boost of 9.0 us and to 0.01 mA with 9.2 us, and bench loop at tt and 800 kHz with a boost of 9.1 us read 0.91 to 4.2% in place of 5.6 to 9.1%, with the loaded current at 45.0 mA in place of 42.6 mA (a scratch copy of the deck, ``signoff sim`` with ``--at fsel=1``). The boost is now 9.1 us, and in the CI run of commit 8495dbf the ratio reads 0.1 to 8.4% over the three corners and both carriers, the most at ss_cold and 800 kHz.
 
 Trim search predicted the wrong way
    The search predicted the code from an amplitude proportional to 1 / (22 + code), where the carrier's current, and with it the triangle, grows with 22 + code. Its first step went the wrong way (from code 8 to 2 at ss_cold and to 15 at ff_hot) and its test tables had the same law. ``carrier_units`` in ``benches/trim.py`` now holds the DAC's law in one place, the first step takes the code whose units give the target, the secant steps work on the amplitude itself, and the tests build their tables from the same function. The procedure is tested with a stand-in bench that records each simulation's temperature, supplies and code and whose amplitude moves with temperature and core supply, so a search at the corner's own conditions, or an untrimmed error read at the trimmed code, fails a test.
@@ -1058,3 +1058,27 @@ THD+N and the sine bench's settings
         - 0.86, 0.65
 
    Trapezoidal integration at reltol 5e-4 reads THD+N within 5% of reltol 1e-4. Its spectrum differs from the reference's by 0.071% of the fundamental at 400 kHz and 0.032% at 800 kHz (the root sum of the complex differences in the band, largest 0.28 and 0.12 mV at the 16th harmonic), because an edge that moves by one clock of the logic changes the pattern of the clock quantisation while keeping its size. A single harmonic below about 0.3 mV at 400 kHz and 0.12 mV at 800 kHz is therefore not resolved by either setting, while THD+N is. Gear at reltol 1e-2 adds 0.5 and 1.5 mV of third harmonic and moves the 1 kHz gain by 0.18 and 0.42 points, so bench sine now runs on the trapezoidal method at reltol 5e-4. At 5 kHz its gain error is 0.638% (0.640% at reltol 1e-4 in the first comparison, 0.831% under gear), at 1.50 s of CPU a cycle against 0.84. The 400 kHz channel is above the specification's 0.1% and the 800 kHz channel below it, with mostly odd harmonics from the 7th to the 19th leading, as the dead time makes them, and the second harmonic at 800 kHz is 0.09 mV. Bench sine at 5 kHz measures the first period after the sine starts, so its printed THD+N (0.35%) holds the receiver's start and is for reference only.
+
+   The record above was made before the redrawn core, the transconductor's follower shift, the new trim DAC and the wider V2 preset switch. ``make sine-record`` on the circuit as it now stands read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - 400 kHz: THD+N, leading harmonics (mV)
+        - 800 kHz: THD+N, leading harmonics (mV)
+        - CPU (s a cycle)
+      * - trapezoidal, reltol 1e-4, KLU
+        - 0.140%: h17 0.82, h19 0.53, h15 0.42, h7 0.36, h11 0.34
+        - 0.104%: h19 0.53, h15 0.34, h5 0.23, h11 0.23, h17 0.20
+        - 2.13, 1.85
+      * - trapezoidal, reltol 5e-4, KLU
+        - 0.121%: h17 0.54, h15 0.54, h19 0.54, h9 0.32, h7 0.22
+        - 0.073%: h19 0.39, h17 0.31, h15 0.29, h13 0.14, h5 0.13
+        - 1.57, 1.23
+      * - gear, reltol 1e-2, KLU
+        - 0.174%: h15 0.63, h7 0.59, h9 0.59, h19 0.59, h17 0.54
+        - 0.197%: h3 1.35, h19 0.53, h15 0.46, h5 0.45, h11 0.44
+        - 0.80, 0.60
+
+   Here reltol 5e-4 reads THD+N 14% (400 kHz) and 30% (800 kHz) below reltol 1e-4, not within 5% as before. Both settings put the same odd harmonics from the 7th to the 19th on top, at levels that differ by up to 0.3 mV a harmonic, which is the reshuffled clock quantisation described above; one measured period does not resolve THD+N better than that, and a longer record was not run. Gear at reltol 1e-2 again adds a third harmonic of 1.35 mV at 800 kHz, which neither trapezoidal setting shows. On this record the transistor channel is above the specification's 0.1% at 400 kHz under both trapezoidal settings, and at 800 kHz it reads 0.104% at reltol 1e-4 and 0.073% at 5e-4.

@@ -201,7 +201,7 @@ The whole channel of the first circuit was read cell by cell and rerun at one co
    * - FC14
      - minor
      - A whole-channel run took 2.3 s of CPU a carrier cycle and CI 197 CPU-minutes.
-     - Each whole-channel bench and bench core takes the solver settings of a recorded comparison with reltol 1e-4 at each corner and carrier, every span that no figure needs was cut, parallel units and the extracted core's parallel fingers are simulated as one instance each, and the trim search starts at the predicted code. The CI run of commit 3368053 took 110.7 CPU-minutes (18 minutes on 8 cores), still above the 100 aimed at; bench loop takes 58 of them. Open in ``signoff/pending``.
+     - Each whole-channel bench and bench core takes the solver settings of a recorded comparison with reltol 1e-4 at each corner and carrier, every span that no figure needs was cut, parallel units and the extracted core's parallel fingers are simulated as one instance each, and the trim search starts at the predicted code. Bench loop runs as two analyses of its deck, its 100-cycle windows loose and its dead-time edges tight, its duty ramps moved to ``make duty-range``, and psrr's windows are 10 cycles. The CI run of commit 8495dbf took 91.7 CPU-minutes (13.3 minutes on 8 cores), against 104.3 CPU-minutes for commit e076fa9 on the same machine in the same session.
      - The comparisons in the design notes; ``loop.cpu_s_per_cycle``; the CI time in the README.
 
 Review of the drawn core
@@ -296,5 +296,5 @@ The landing with the drawn power stage was read again cell by cell, with its lay
    * - DC16
      - serious
      - Bench sine's settings were chosen on its gain alone, and gear at reltol 1e-2 made a third harmonic that the trapezoidal method at reltol 5e-4 does not.
-     - Bench sine runs on the trapezoidal method at reltol 5e-4, within 5% of reltol 1e-4 in THD+N.
+     - Bench sine runs on the trapezoidal method at reltol 5e-4. Against reltol 1e-4 its 1 kHz THD+N reads 14% and 30% low in the two ranges, within what one period's clock quantisation moves, with the same harmonics on top and no third harmonic of its own.
      - ``make sine-record``, recorded in the design notes.

@@ -14,31 +14,34 @@ carousel <--RDY_HI,LO---------------- [ready sensors] <-- gate-source voltage of
 
 ## Results
 
-Figures from the CI run of commit 3368053 (`.ci/run` on a clean clone, which calls `signoff run` on `signoff/receiver_driver.toml` and `signoff/power_stage.toml`), over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. The power stage is drawn (`layout/power_stage.py`) and every bench simulates its extracted netlist, with capacitance only. The rest of the channel is schematic with estimated wire loads. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
+Figures from the CI run of commit 8495dbf (`.ci/run` on a clean clone beside `../shared` with an empty HOME, which calls `signoff run` on `signoff/receiver_driver.toml` and `signoff/power_stage.toml`), over the corners tt (1.8 V, VPWR 3.6 V, 27 C), ss_cold (1.62 V, 3.0 V, -20 C, high R and C) and ff_hot (1.98 V, 5.5 V, 85 C, low R and C), at trim code 8 unless the row searches the trim. The power stage is drawn (`layout/power_stage.py`) and every bench simulates its extracted netlist, with capacitance only. The rest of the channel is schematic with estimated wire loads. Each range runs from the least to the greatest value over corners, carriers and mismatch samples. The datasheet has the full table.
 
 | Figure | Limit | Result | Met |
 |---|---|---|---|
-| Closed-loop gain error, untrimmed (`loop.gain_err_pct`) | within 2% | -0.207 to -0.137%, with mismatch -0.232 to -0.042% | yes |
+| Closed-loop gain error, untrimmed (`loop.gain_err_pct`) | within 2% | -0.327 to -0.149%, with mismatch -0.225 to -0.049% | yes |
 | Carrier periods with exactly one pulse, of 100 (`loop.pulses`) | 100 | 100 | yes |
-| Dead time, rising and falling (`loop.dt_rise_ns`, `dt_fall_ns`) | 30 to 160 ns | 41.4 to 55.0 ns | yes |
-| Dead time of the drawn core alone (`core.dt_ns`) | 30 to 160 ns | 41.3 to 54.8 ns | yes |
-| Through-current (`loop.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Triangle ratio (`loop.tri_ratio`) | at least 2 | 3.19 to 3.47 | yes |
-| Sine gain at 5 kHz, half scale, tt (`sine.gain_err_pct`) | within 5% | 0.83% | yes |
-| Triangle amplitude after trim (`trim.tri_err_pct`) | within 10% | -2.0 to +0.4%, with mismatch -0.6 to +1.9% | yes |
-| DC supply rejection (`psrr.psrr_db`) | at least 60 dB | 88.1 to 92.2 dB, with mismatch 65.8 to 82.3 dB | yes |
-| Quiescent current, tt, without the logic (`iq.iq_ma`) | at most 1.0 mA | 0.331 mA | yes |
-| Integrator phase margins (`stab.pm1_deg`, `pm2_deg`) | at least 50 deg | 62.4 to 96.0 deg | yes |
-| Enable settling (`startup.settle_cycles`) | at most 20 cycles | 4 to 5 | yes |
-| Drive while disabled (`startup.off_drive_v`) | at most 0.5 V | 0.003 to 0.361 V | yes |
-| Through-current at enable and supply ramps (`startup.ithrough_ma`) | at most 1 mA | 0 | yes |
-| Efficiency at 10 mW, tt (`eff.eff_pct`, stretch) | at least 80% | 69.8% | no |
+| Periods without one pulse at the loaded points (`loop.loaded_pulse_errors`, own row) | 0 | 0 | yes |
+| Dead time, rising and falling (`loop.dt_rise_ns`, `dt_fall_ns`) | 30 to 160 ns | 42.3 to 55.3 ns | yes |
+| Dead time of the drawn core alone (`core.dt_ns`) | 30 to 160 ns | 42.1 to 54.9 ns | yes |
+| Through-current, both channels at once (`loop.ithrough_ma`) | at most 1 mA | 0.16 uA or less, the off device's leakage | yes |
+| Triangle ratio (`loop.tri_ratio`) | at least 2 | 3.30 to 3.60 | yes |
+| Receiver current at the DC points against the inductor ripple (`loop.rcv_ripple_pct`, own row) | at most 10% | 0.1 to 8.4% | yes |
+| Sine gain at 5 kHz, half scale, tt (`sine.gain_err_pct`) | within 5% | 0.65% | yes |
+| Triangle amplitude after trim (`trim.tri_err_pct`) | within 10% | -3.9 to +0.8%, with mismatch -1.3 to +1.4%, at ss_cold with VPWR 5.5 V -2.3 to -1.9% | yes |
+| Transconductor's average gm over full scale (`gm_dc.gm_fs_err_pct`, own rows) | within 1% | -0.53 to -0.16%, at ss_cold with VPWR 5.5 V -0.22% | yes |
+| DC supply rejection (`psrr.psrr_db`) | at least 60 dB | 87.7 to 117 dB, with mismatch 72.5 to 81.1 dB | yes |
+| Quiescent current, tt, without the logic (`iq.iq_ma`) | at most 1.0 mA | 0.357 mA | yes |
+| Integrator phase margins (`stab.pm1_deg`, `pm2_deg`) | at least 50 deg | 62.4 to 95.3 deg | yes |
+| Enable settling, within 1% of the final duty (`startup.settle_cycles`) | at most 20 cycles | 4 to 5 | yes |
+| Drive while disabled (`startup.off_drive_v`) | at most 0.5 V | 0.003 to 0.355 V | yes |
+| Through-current at enable and supply ramps (`startup.ithrough_ma`) | at most 1 mA | 0.36 uA or less | yes |
+| Efficiency at 10 mW, tt (`eff.eff_pct`, stretch) | at least 80% | 70.0% | no |
 | Logic bench, reset test, slack, route violations | no failure, no unknown, slack 0 or more, no violation | 0, 0, 0.10 ns or more, 0 | yes |
 | Drawn core: DRC, LVS, planted layout fault | zero errors, a match, caught | zero errors, a match, caught | yes |
 
-The quiescent current sums the simulated rails and leaves out the logic, which draws nothing in d_cosim, until the logic's share is taken from the flow's power report. Block figures, the rows of the project's own (booster, preset-follower and converter phase margins, the carrier's step on V2, the references at enable, the power stage's ready time) and the figures that are only reported (the duty range under load at 800 kHz, 11.3 to 88.5% at tt and ff_hot and 13.6 to 86.1% at ss_cold, and the largest step of the receiver's 4-cycle mean at an EN toggle, 13 to 53 mV) are in the datasheet.
+The quiescent current sums the simulated rails and leaves out the logic, which draws nothing in d_cosim, until the logic's share is taken from the flow's power report. Block figures, the rows of the project's own (booster, preset-follower and converter phase margins, the converter's headroom and error, the carrier's step on V2, the references at enable, the power stage's ready time) and the figures that are only reported are in the datasheet.
 
-The THD+N and model agreement rows wait for the real-number model. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The THD+N and model agreement rows wait for the real-number model. On the transistors, `make sine-record` reads THD+N at 1 kHz and half scale of 0.140% at 400 kHz and 0.104% at 800 kHz (tt, trapezoidal at reltol 1e-4), above the specification's 0.1%. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -55,7 +58,7 @@ python3 -m pip install pytest numpy
 make sim
 ```
 
-`make sim` builds the logic and the drawn power stage, then runs benches loop, sine and iq at tt whatever each of them prints, and exits with the worst status. It takes about 17 minutes of CPU and about 11 minutes on two cores or more (estimated from the CI run of commit 3368053: loop at tt 406 and 456 s of analysis, sine 86 s, iq 43 s).
+`make sim` builds the logic and the drawn power stage, then runs benches loop, sine and iq at tt whatever each of them prints, and exits with the worst status. It takes about 14 minutes of CPU and about 8 minutes on two cores or more (estimated from the CI run of commit 8495dbf: loop at tt 322 and 334 s of analysis over its two analyses, sine 130 s, iq 34 s).
 
 ## Commands
 
@@ -90,4 +93,4 @@ CI (`.ci/run`) installs what it uses, prints `signoff/pending` and calls `make t
 | `doc/` | `datasheet.rst`, `design_review.rst`, `design_notes.rst`, and the layout's picture |
 | `tests/` | unit tests of the measurement code, and the planted faults in `faults/` |
 
-The CI run of commit 3368053 (`.ci/run` on a clean clone beside `../shared`, with an empty HOME) was green: `signoff/power_stage.toml` ended SIGNOFF PASS and `signoff/receiver_driver.toml` SIGNOFF OPEN, with only the model's two rows open. `time make test` took 18 minutes on this machine (8 cores) and 110.7 minutes of CPU (109.4 user, 1.3 system), above the 100 CPU-minutes aimed at, so a machine with 2 cores would need about 56 minutes. Bench loop takes 58 of them (six nominal runs at reltol 5e-4, 43 minutes, and four mismatch samples, 15 minutes), startup 21, psrr 12, and everything else 20. This stays open in `signoff/pending`.
+The CI run of commit 8495dbf (`.ci/run` on a clean clone beside `../shared`, with an empty HOME, and no other work on the machine) was green: `signoff/power_stage.toml` ended SIGNOFF PASS and `signoff/receiver_driver.toml` SIGNOFF OPEN, with only the model's two rows open. `time make test` took 13.3 minutes on this machine (8 cores) and 91.7 minutes of CPU (90.4 user, 1.3 system), within the 100 CPU-minutes aimed at. For comparison, the same command on a clean clone of commit e076fa9, which holds the circuit and benches of commit 3368053 that an earlier machine ran in 110.7 CPU-minutes, took 17.1 minutes and 104.3 CPU-minutes here in the same session, so this machine runs at about 0.94 times the earlier one's CPU time. The whole-channel analyses take 77.7 of the 91.7 minutes: loop 46.8 (32.9 in six nominal runs of two analyses each, 13.9 in four mismatch samples), startup 19.2, psrr 7.2, sine 2.2, eff 1.8 and iq 0.6. No bench runs longer than 10 minutes here, the longest being loop at ff_hot and 800 kHz with 359 s of analysis.
