@@ -3,7 +3,7 @@
 Usage: python3 benches/sine_record.py [--report] [LABEL ...]
 
 Each setting runs bench sine from a copy of its deck that differs only in the
-tone, the lead-in before the measured period and the .options line, through
+tone, the settling time before the measured period and the .options line, through
 `signoff sim` on a copy of the configuration in build/sine_record. The two
 ranges of one setting run at once, and the settings one after the other.
 --report prints the record again from the logs of the last runs.
