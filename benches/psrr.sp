@@ -4,7 +4,7 @@ psrr: output against half the power rail before and after a 300 mV rail step
 .param vstep={vpwr < 4.25 ? 0.3 : -0.3}
 .param ten=2u tstart=40u tsettle=25u
 * the output offset settles to 0.05 mV about 40 us after enable at ss_cold. windows of ten cycles read
-* within 4 uV of twenty, because the R1 C1 correction makes each mean exact by charge balance
+* within 5 uV of twenty, because the R1 C1 correction makes each mean exact by charge balance
 .param wa={ten+tstart} tstep={wa+11*tc}
 .param wb={tstep+tsettle} tend={wb+11.2*tc}
 .csparam wa={wa} wb={wb} tend={tend} vstep={vstep}

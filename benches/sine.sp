@@ -25,9 +25,9 @@ vdret dret 0 0
 
 .include $ROOT/benches/channel.inc
 
-* gear at reltol 1e-2 put 0.5 to 1.5 mV of third harmonic into the 1 kHz spectrum and read THD+N
-* 1.5 to 3.4 times the reference at reltol 1e-4 (make sine-record); trapezoidal at reltol 5e-4 read
-* it within 5%
+* gear at reltol 1e-2 put up to 1.5 mV of third harmonic into the 1 kHz spectrum (make sine-record);
+* trapezoidal at reltol 5e-4 shows the reference's harmonics at reltol 1e-4 and none of its own, and
+* reads THD+N 14% and 30% below it, within what one period's clock quantisation moves
 .options method=trap reltol=5e-4 klu chgtol=1e-13
 
 .save out_pin phase inp_pin inn_pin
