@@ -211,8 +211,8 @@ Trim code 8 unless the row searches the trim. The power stage is its extracted l
      -
      - sine
    * - THD+N of the transistor channel, 1 kHz, half scale, tt (reported)
-     -
-     - 0.140% at 400 kHz, 0.104% at 800 kHz
+     - at most 0.1% (on the model)
+     - 0.140% at 400 kHz, 0.104% at 800 kHz (not met)
      -
      - make sine-record
    * - Triangle amplitude error after trim
